@@ -1,0 +1,376 @@
+#!/usr/bin/env python3
+"""Figures of the txmod benches, computed from the vectors that each deck writes."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+trapezoid = getattr(np, "trapezoid", None) or np.trapz
+
+
+# reading
+
+def load(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing data file {path}")
+    with open(path) as handle:
+        lines = [(number, line.split()) for number, line in enumerate(handle, start=1)]
+    lines = [(number, fields) for number, fields in lines if fields and not fields[0].startswith("#")]
+    if not lines:
+        raise MeasureError(f"{path}: no data")
+    header = lines[0][1]
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} columns, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number")
+    if len(header) < 2 or not rows:
+        raise MeasureError(f"{path}: no data")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: value that is not finite")
+    columns = {}
+    for index, name in enumerate(header):
+        if name in columns:
+            raise MeasureError(f"{path}: column {name} twice")
+        columns[name] = data[:, index]
+    return columns
+
+
+def column(columns, name):
+    if name not in columns:
+        raise MeasureError(f"no vector {name}")
+    return columns[name]
+
+
+# signal measures
+
+def window(t, t0, t1):
+    if t1 <= t0:
+        raise MeasureError("empty window")
+    slack = 1e-6 * (t1 - t0)
+    if t0 < t[0] - slack or t1 > t[-1] + slack:
+        raise MeasureError(f"window {t0:.4g} to {t1:.4g} s lies outside the record")
+    return max(t0, t[0]), min(t1, t[-1])
+
+
+def integral(t, x, t0, t1):
+    """Trapezoidal integral of a sampled signal from t0 to t1, with interpolated ends."""
+    t0, t1 = window(t, t0, t1)
+    inside = (t > t0) & (t < t1)
+    ts = np.concatenate(([t0], t[inside], [t1]))
+    xs = np.concatenate(([np.interp(t0, t, x)], x[inside], [np.interp(t1, t, x)]))
+    return float(np.sum((xs[1:] + xs[:-1]) * np.diff(ts)) / 2)
+
+
+def average(t, x, t0, t1):
+    return integral(t, x, t0, t1) / (t1 - t0)
+
+
+def phasor(t, x, frequency, t0, t1):
+    """Complex amplitude of the component at frequency, over a whole number of periods."""
+    periods = (t1 - t0) * frequency
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise MeasureError(f"window holds {periods:.4f} periods, not a whole number")
+    t0, t1 = window(t, t0, t1)
+    # sample finely enough for the products, then integrate
+    steps = int(round(periods)) * 64
+    grid = np.linspace(t0, t1, steps + 1)
+    signal = np.interp(grid, t, x)
+    angle = 2 * math.pi * frequency * grid
+    real = trapezoid(signal * np.cos(angle), grid)
+    imag = trapezoid(signal * np.sin(angle), grid)
+    return 2 * complex(real, -imag) / (t1 - t0)
+
+
+def gm_from_phasors(positive, negative, step_v):
+    if step_v <= 0:
+        raise MeasureError("input step must be positive")
+    return abs(positive - negative) / step_v
+
+
+def last_outside(t, x, final, band_db, t_start):
+    """Last time after t_start at which x lies outside band_db of final, or t_start."""
+    if final == 0:
+        raise MeasureError("final value is zero")
+    ratio = x / final
+    low = 10 ** (-band_db / 20)
+    high = 10 ** (band_db / 20)
+    outside = ((ratio < low) | (ratio > high)) & (t >= t_start)
+    if not np.any(outside):
+        return t_start
+    return float(t[outside][-1])
+
+
+def crossing(t, x, level, rising=True):
+    """First time x crosses level in the given direction, interpolated."""
+    above = x >= level
+    if rising:
+        edges = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        edges = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(edges) == 0:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level}")
+    k = edges[0]
+    return float(t[k] + (level - x[k]) * (t[k + 1] - t[k]) / (x[k + 1] - x[k]))
+
+
+def gain_steps(gains):
+    """Range and smallest and largest step in dB of a gain table ordered by code."""
+    gains = np.asarray(gains, dtype=float)
+    if len(gains) < 2 or np.any(gains <= 0):
+        raise MeasureError("gain table needs two or more positive entries")
+    steps = 20 * np.log10(gains[1:] / gains[:-1])
+    return float(20 * np.log10(gains[-1] / gains[0])), float(steps.min()), float(steps.max())
+
+
+def im3_dbc(t, x, t0, t1, f1, f2):
+    """Worse of the two third-order products against the tone next to it."""
+    tone1 = abs(phasor(t, x, f1, t0, t1))
+    tone2 = abs(phasor(t, x, f2, t0, t1))
+    low = abs(phasor(t, x, 2 * f1 - f2, t0, t1))
+    high = abs(phasor(t, x, 2 * f2 - f1, t0, t1))
+    if tone1 == 0 or tone2 == 0:
+        raise MeasureError("a tone is missing")
+    return 20 * math.log10(max(low / tone1, high / tone2, 1e-12))
+
+
+def offset_pct(zero, positive, negative):
+    """Offset at 0 V as a share of full scale, half the difference at +-full-scale input."""
+    full = (positive - negative) / 2
+    if full <= 0:
+        raise MeasureError("full-scale current is not positive")
+    return 100 * zero / full
+
+
+def corner_frequency(frequency, magnitude, drop_db=3.0):
+    """First frequency where magnitude falls drop_db below its first point."""
+    level = 20 * np.log10(np.abs(magnitude))
+    target = level[0] - drop_db
+    below = np.nonzero(level <= target)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise MeasureError("no -3 dB point in the sweep")
+    k = below[0]
+    # interpolate on a log frequency axis
+    f0, f1 = math.log10(frequency[k - 1]), math.log10(frequency[k])
+    l0, l1 = level[k - 1], level[k]
+    return 10 ** (f0 + (target - l0) * (f1 - f0) / (l1 - l0))
+
+
+def tian_loop_gain(vx1, ix1, vx2, ix2):
+    """Loop gain from the two runs of a Tian probe: voltage injected, then current."""
+    return -1 / (1 - 1 / (2 * (ix1 * vx2 - vx1 * ix2) + vx1 + ix2))
+
+
+def phase_margin(frequency, gain):
+    """Phase margin at the first unity crossing, phase unwrapped from the lowest frequency."""
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain is below one at the lowest frequency")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    # start near 0 deg, or near -180 deg for a loop that is positive feedback at DC, which
+    # then reads a negative margin
+    start = 0.0 if gain[0].real > 0 else -180.0
+    phase -= 360 * round((phase[0] - start) / 360)
+    below = np.nonzero(magnitude <= 1)[0]
+    if len(below) == 0:
+        raise MeasureError("loop gain never falls to one")
+    k = below[0]
+    l0, l1 = math.log10(magnitude[k - 1]), math.log10(magnitude[k])
+    share = l0 / (l0 - l1)
+    crossing_phase = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return 180 + crossing_phase
+
+
+def noise_dbc(density, full_scale):
+    """Noise in one sideband against the carrier, for a baseband current commutated by a square wave."""
+    if full_scale <= 0 or density <= 0:
+        raise MeasureError("noise density and full scale must be positive")
+    return 10 * math.log10(density ** 2 / (2 * full_scale ** 2))
+
+
+# benches
+
+TANK_OHM = 250.0
+
+def figure(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def chain(folder):
+    data = load(os.path.join(folder, "chain.txt"))
+    t = column(data, "time")
+    t_lo = crossing(t, column(data, "lo_en"), 0.6)
+    if t_lo > 1025e-9:
+        raise MeasureError(f"lo_en at {t_lo * 1e9:.1f} ns, too late for the first burst")
+    flo = 5.5e9
+    windows = ((t_lo + 10e-9, 1310e-9), (t_lo + 20e-9, 1320e-9))
+
+    def gm(signal, scale):
+        values = []
+        for start_p, start_n in windows:
+            positive = phasor(t, signal, flo, start_p, start_p + 10e-9)
+            negative = phasor(t, signal, flo, start_n, start_n + 10e-9)
+            values.append(gm_from_phasors(positive, negative, 0.4) * scale)
+        return values
+
+    # Gm is the current into the tank's 250 Ohm, from its differential voltage. The meters also
+    # carry the reactive current of the quad's drain capacitance, so they read higher.
+    tank = gm(column(data, "vtank"), 1 / TANK_OHM)
+    meter = gm(column(data, "idiff"), 1.0)
+    figure("gm_max_ms", tank[1] * 1e3)
+    figure("drift_db", abs(20 * math.log10(tank[1] / tank[0])))
+    figure("gm_meter_ms", meter[1] * 1e3)
+
+
+def eta(folder):
+    cases = [load(os.path.join(folder, f"eta_case{case}.txt")) for case in (1, 2)]
+    flo = 5.5e9
+    values = []
+    for start in (10e-9, 20e-9):
+        stop = start + 10e-9
+        tank = [phasor(column(data, "time"), column(data, "vtank"), flo, start, stop) / TANK_OHM for data in cases]
+        inputs = [average(column(data, "time"), column(data, "iin"), start, stop) for data in cases]
+        ideal = (4 / math.pi) * abs(inputs[0] - inputs[1]) / 2
+        if ideal == 0:
+            raise MeasureError("the two cases carry the same input")
+        values.append(abs(tank[0] - tank[1]) / ideal)
+    source = min(average(column(data, "time"), column(data, "vsource"), 20e-9, 30e-9) for data in cases)
+    figure("eta", values[1])
+    figure("mp_v", source)
+    figure("drift_db", abs(20 * math.log10(values[1] / values[0])))
+
+
+def power(folder):
+    data = load(os.path.join(folder, "power.txt"))
+    t = column(data, "time")
+    t_lo = crossing(t, column(data, "lo_en"), 0.6)
+    start = t_lo + 20e-9
+    stop = start + 20 / 5.5e9
+    if stop > t[-1]:
+        raise MeasureError(f"lo_en at {t_lo * 1e9:.1f} ns leaves no 20 LO periods in the record")
+    current = average(t, column(data, "isupply"), start, stop)
+    supply = average(t, column(data, "vsupply"), start, stop)
+    figure("p_mw", current * supply * 1e3)
+
+
+def wake(folder):
+    data = load(os.path.join(folder, "wake.txt"))
+    t = column(data, "time")
+    current = column(data, "iout")
+    t_en = crossing(t, column(data, "en"), 0.6)
+    final = current[-1]
+    if abs(final) < 1e-4:
+        raise MeasureError("no mirrored current at the end of the run")
+    figure("t_wake_ns", (last_outside(t, current, final, 0.5, t_en) - t_en) * 1e9)
+    common = (column(data, "outp")[-1] + column(data, "outn")[-1]) / 2
+    figure("cm_end_v", common)
+    figure("cm_error_mv", abs(common - 0.35) * 1e3)
+
+
+def gain(folder):
+    data = load(os.path.join(folder, "gain.txt"))
+    t = column(data, "time")
+    current = column(data, "iout")
+    first, period = 1100e-9, 400e-9
+    gains = []
+    for code in range(32):
+        start = first + code * period + 150e-9
+        high = average(t, current, start, start + 50e-9)
+        low = average(t, current, start + 200e-9, start + 250e-9)
+        gains.append(abs(high - low) / 0.2)
+    span, smallest, largest = gain_steps(gains)
+    figure("range_db", span)
+    figure("min_step_db", smallest)
+    figure("max_step_db", largest)
+    figure("g0_ms", gains[0] * 1e3)
+    figure("g31_ms", gains[31] * 1e3)
+
+
+def im3(folder):
+    worst = []
+    for code in (31, 0):
+        data = load(os.path.join(folder, f"im3_code{code}.txt"))
+        value = im3_dbc(column(data, "time"), column(data, "iout"), 1e-6, 5e-6, 2e6, 2.5e6)
+        worst.append(value)
+        figure(f"im3_code{code}_dbc", value)
+    figure("im3_dbc", max(worst))
+
+
+def offset(folder):
+    data = load(os.path.join(folder, "offset.txt"))
+    zero, positive, negative = (float(column(data, name)[0]) for name in ("izero", "ipos", "ineg"))
+    figure("offset_pct", offset_pct(zero, positive, negative))
+    figure("offset_ua", zero * 1e6)
+    figure("full_scale_ma", (positive - negative) / 2 * 1e3)
+
+
+def pole(folder):
+    found = {}
+    for code in (31, 0):
+        data = load(os.path.join(folder, f"pole_code{code}.txt"))
+        magnitude = np.hypot(column(data, "ire"), column(data, "iim"))
+        found[code] = corner_frequency(column(data, "frequency"), magnitude) / 1e6
+    figure("f3db_mhz", found[31])
+    figure("f3db_code0_mhz", found[0])
+    figure("f3db_far_mhz", max(found.values(), key=lambda value: abs(value - 10)))
+
+
+def stab(folder):
+    worst = {}
+    for loop in ("dm", "cm"):
+        margins = []
+        for code in range(32):
+            data = load(os.path.join(folder, f"stab_{loop}_code{code}.txt"))
+            vx1 = column(data, "vx1re") + 1j * column(data, "vx1im")
+            ix1 = column(data, "ix1re") + 1j * column(data, "ix1im")
+            vx2 = column(data, "vx2re") + 1j * column(data, "vx2im")
+            ix2 = column(data, "ix2re") + 1j * column(data, "ix2im")
+            gain = tian_loop_gain(vx1, ix1, vx2, ix2)
+            margins.append((phase_margin(column(data, "frequency"), gain), code))
+        worst[loop] = min(margins)
+    figure("pm_dm_deg", worst["dm"][0])
+    figure("pm_cm_deg", worst["cm"][0])
+    figure("worst_dm_code", worst["dm"][1])
+    figure("worst_cm_code", worst["cm"][1])
+
+
+def noise(folder):
+    data = load(os.path.join(folder, "noise.txt"))
+    density = float(column(data, "onoise")[0])
+    full = float(column(data, "full")[0])
+    figure("n100_dbc", noise_dbc(density, full))
+    figure("full_scale_ma", full * 1e3)
+
+
+BENCHES = {function.__name__: function for function in (chain, eta, power, wake, gain, im3, offset, pole, stab, noise)}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"measure {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,34 @@
+noise: output noise at 100 MHz of the baseband path, quad static, code 31, against full scale
+.include $ROOT/cells/tx_core.spice
+.include $ROOT/benches/tb_lo_driver.sp
+.include $ROOT/benches/tb_tank.sp
+.include $ROOT/benches/tb_txmod.sp
+.include $ROOT/benches/tb_static.sp
+
+Vdd vdd 0 {vdd}
+Vlo vdd_lo 0 {vdd_lo}
+Vth thv 0 {vdd}
+Vdacp dacp 0 dc 0.5 ac 0.5
+Vdacn dacn 0 dc 0.5 ac -0.5
+xs vdd vdd_lo 0 dacp dacn thv tb_static
+
+* differential tank current as a voltage, (i_rfp - i_rfn)/2 at 1 V/A
+Hp np 0 v.xs.xdut.xtank.vrfp 0.5
+Hn nn 0 v.xs.xdut.xtank.vrfn 0.5
+.option sparse
+
+.control
+* low-frequency gain gives the full-scale current at 400 mV
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+ac lin 1 100k 100k
+let full = abs(v(np) - v(nn))*0.4
+set full = "$&full"
+noise v(np,nn) Vdacp lin 1 100meg 100meg
+setplot noise1
+let onoise = onoise_spectrum
+let full = $full
+wrdata noise.txt onoise full
+.endc
+.end

@@ -1,0 +1,132 @@
+stab: differential and common-mode loop gain by Tian probes, every code
+.include $ROOT/benches/tb_lo_driver.sp
+.include $ROOT/benches/tb_tank.sp
+
+Vdd vdd 0 {vdd}
+Vlo vdd_lo 0 {vdd_lo}
+Vdacp dacp 0 0.5
+Vdacn dacn 0 0.5
+Rdacp dacp bbp 50
+Rdacn dacn bbn 50
+Rbias vdd bias_en 1k
+Rcmfb vdd cmfb_en 1k
+Rclk vdd_lo clk_in 50
+Rlo vdd_lo lo_en 1k
+
+* leaf blocks wired as in tx_core, with the probes between them
+Xbias vdd 0 bias_en vbn vbp vcn vcp vcm tx_bias
+Xfb bbp bbn sump sumn outp outn 0 tx_feedback
+Xamp vdd 0 inp inn gp gn outp outn cmci vbn vbp vcn vcp cmfb_en tx_opamp
+Xcmfb vdd 0 cmfb_en outp outn vcm cmc gp gn vbn tx_cmfb
+Xmir 0 gp gn outp outn mp mn tx_mirror
+Xrl outp outn 0 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30 tx_rl_array
+Xquad mp mn lop lon rfp rfn 0 tx_quad
+Xlo vdd_lo 0 clk_in lo_en lop lon tb_lo_driver
+Xtank vdd rfp rfn tb_tank
+
+* differential Tian probe at the summing nodes, feedback side first
+Vpp sump inp dc 0 ac {vdm}
+Vpn sumn inn dc 0 ac {-vdm}
+Ipp 0 sump dc 0 ac {idm}
+Ipn 0 sumn dc 0 ac {-idm}
+
+* common-mode Tian probe in cmc, CMFB side first
+Vpc cmc cmci dc 0 ac {vcmp}
+Ipc 0 cmc dc 0 ac {icmp}
+.param vdm=0 idm=0 vcmp=0 icmp=0
+
+* code lines, static CMOS levels
+.param code=31
+Vth0 th0 0 {code > 0 ? vdd : 0}
+Vth1 th1 0 {code > 1 ? vdd : 0}
+Vth2 th2 0 {code > 2 ? vdd : 0}
+Vth3 th3 0 {code > 3 ? vdd : 0}
+Vth4 th4 0 {code > 4 ? vdd : 0}
+Vth5 th5 0 {code > 5 ? vdd : 0}
+Vth6 th6 0 {code > 6 ? vdd : 0}
+Vth7 th7 0 {code > 7 ? vdd : 0}
+Vth8 th8 0 {code > 8 ? vdd : 0}
+Vth9 th9 0 {code > 9 ? vdd : 0}
+Vth10 th10 0 {code > 10 ? vdd : 0}
+Vth11 th11 0 {code > 11 ? vdd : 0}
+Vth12 th12 0 {code > 12 ? vdd : 0}
+Vth13 th13 0 {code > 13 ? vdd : 0}
+Vth14 th14 0 {code > 14 ? vdd : 0}
+Vth15 th15 0 {code > 15 ? vdd : 0}
+Vth16 th16 0 {code > 16 ? vdd : 0}
+Vth17 th17 0 {code > 17 ? vdd : 0}
+Vth18 th18 0 {code > 18 ? vdd : 0}
+Vth19 th19 0 {code > 19 ? vdd : 0}
+Vth20 th20 0 {code > 20 ? vdd : 0}
+Vth21 th21 0 {code > 21 ? vdd : 0}
+Vth22 th22 0 {code > 22 ? vdd : 0}
+Vth23 th23 0 {code > 23 ? vdd : 0}
+Vth24 th24 0 {code > 24 ? vdd : 0}
+Vth25 th25 0 {code > 25 ? vdd : 0}
+Vth26 th26 0 {code > 26 ? vdd : 0}
+Vth27 th27 0 {code > 27 ? vdd : 0}
+Vth28 th28 0 {code > 28 ? vdd : 0}
+Vth29 th29 0 {code > 29 ? vdd : 0}
+Vth30 th30 0 {code > 30 ? vdd : 0}
+
+.nodeset v(outp)=0.34 v(outn)=0.34 v(gp)=0.46 v(gn)=0.46 v(sump)=0.29 v(sumn)=0.29 v(cmc)=0.52 v(xamp.tail)=0.8
+
+.control
+save sump cmc vpp#branch vpc#branch
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+
+foreach code 31 30 29 28 27 26 25 24 23 22 21 20 19 18 17 16 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
+  alterparam code = $code
+
+  * differential loop, voltage then current injection
+  alterparam vdm = 1
+  reset
+  ac dec 20 100k 3g
+  let vx1re = real(v(sump))
+  let vx1im = imag(v(sump))
+  let ix1re = real(i(vpp))
+  let ix1im = imag(i(vpp))
+  set first = $curplot
+  alterparam vdm = 0
+  alterparam idm = 1
+  reset
+  ac dec 20 100k 3g
+  let vx1re = {$first}.vx1re
+  let vx1im = {$first}.vx1im
+  let ix1re = {$first}.ix1re
+  let ix1im = {$first}.ix1im
+  let vx2re = real(v(sump))
+  let vx2im = imag(v(sump))
+  let ix2re = real(i(vpp))
+  let ix2im = imag(i(vpp))
+  wrdata stab_dm_code{$code}.txt vx1re vx1im ix1re ix1im vx2re vx2im ix2re ix2im
+  alterparam idm = 0
+
+  * common-mode loop in cmc
+  alterparam vcmp = 1
+  reset
+  ac dec 20 100k 3g
+  let vx1re = real(v(cmc))
+  let vx1im = imag(v(cmc))
+  let ix1re = real(i(vpc))
+  let ix1im = imag(i(vpc))
+  set first = $curplot
+  alterparam vcmp = 0
+  alterparam icmp = 1
+  reset
+  ac dec 20 100k 3g
+  let vx1re = {$first}.vx1re
+  let vx1im = {$first}.vx1im
+  let ix1re = {$first}.ix1re
+  let ix1im = {$first}.ix1im
+  let vx2re = real(v(cmc))
+  let vx2im = imag(v(cmc))
+  let ix2re = real(i(vpc))
+  let ix2im = imag(i(vpc))
+  wrdata stab_cm_code{$code}.txt vx1re vx1im ix1re ix1im vx2re vx2im ix2re ix2im
+  alterparam icmp = 0
+end
+.endc
+.end

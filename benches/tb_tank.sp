@@ -1,0 +1,15 @@
+* Bench LC tank of the quad, 250 Ohm differential with Q 8 at 5.5 GHz
+.subckt tb_tank vdd rfp rfn
+
+* current meters, positive from the tank into the quad drain
+vrfp tankp rfp 0
+vrfn tankn rfn 0
+
+* centre-tapped coil, 0.90 nH differential
+ltankp vdd tankp 0.45n
+ltankn vdd tankn 0.45n
+
+* 0.93 pF differential less the 68 fF that the quad drains add (0.136 pF on each drain)
+ctank tankp tankn 0.862p
+rtank tankp tankn 250
+.ends tb_tank

@@ -1,0 +1,113 @@
+Design review of the txmod plan
+===============================
+
+The plan was reviewed before any circuit was drawn. The reviewers worked concrete cases through
+it by hand and ran no simulation. The table keeps each finding with its failing case, how serious
+it is, what we changed, and the bench or test that now covers it. A second reading of the plan
+added three more cases (C1 to C3). For each of those we ran the shortest simulation that shows it,
+at tt on the schematic, and the result is given in the last column.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - M3 carries every current that leaves its output, so Rf, its own gds, the PMOS load and the
+       CMFB sense add to 2/RL. With 100 uS of such shunt and RL(0) of 4.5 kOhm the range falls to
+       14.6 dB at ss_cold.
+     - serious
+     - The RL table is geometric in 2/RL + Gsh, with Gsh counted (tools/gen_rl_array.py), and spans
+       18 dB. The PMOS loads are cascoded and the CMFB sense is 517 kOhm a side. Switches are sized
+       for 1.8% of their segment at ss_cold. The kit's NMOS has a low Early voltage, so the gds of
+       M3 alone is about 150 uS and Gsh is near 210 uS a side, above the 150 uS the plan allowed.
+       The table takes this value, and the range still comes out near 18 dB.
+     - gain bench (gain_range, gain_monotonic, gain_step), every corner
+   * - R2
+     - The opamp offset reaches the outputs at a noise gain of 2, which with the ratio terms gives
+       107 to 112 uA at three sigma against 93 uA.
+     - serious
+     - Input pair of 100 um2 a device, folding sinks of 450 um2 at l 2 um, M3 to M6 at l 1.3 um with
+       every copy a separate unit instance, feedback rppd at w 1 um.
+     - offset bench, 50 seeded samples at tt (offset)
+   * - R3
+     - Normalising to the whole swing between +-400 mV divides by twice the full-scale current.
+     - serious
+     - Full scale is half the difference of the currents at +400 mV and -400 mV.
+     - offset bench; tests/test_measure.py checks a known 93 uA case and the factor of 2
+   * - R4
+     - A common-mode probe between tx_feedback and tx_opamp sits outside the CMFB loop.
+     - serious
+     - Differential Tian probe at the summing nodes and a single-ended one in cmc, at all 32 codes.
+     - stab bench (pm_opamp, pm_cmfb); tests/test_measure.py checks the Tian formula on a loop of
+       known gain
+   * - R5
+     - With gp held at vss and the loads on, the outputs run to vdd, the input pair is cut off and
+       the state can hold.
+     - serious
+     - While cmfb_en is low the loads are off, gp/gn are held low and outp/outn are clamped to vcm.
+       On release the loads ramp in over about 100 ns. A common-mode rescue in tx_cmfb pushes gp/gn
+       up once the outputs sit 0.25 V above vcm, so the stuck state is no longer a solution.
+     - wake bench (wakeup) and its own row wake_cm (output common mode within 30 mV of 0.35 V)
+   * - R6
+     - At ss_hot the opamp's finite bandwidth pulls the pole below 7 MHz.
+     - serious
+     - Opamp first stage at 0.73 mA in the pair, RfCf at 10.3 MHz.
+     - pole bench (pole)
+   * - R7
+     - lo_en at 625 ns finds the mirrored current still in its tail.
+     - serious
+     - lo_en 22 cycles after cmfb_en. The chain bench takes Gm from the last of two 10 ns windows
+       and fails when they differ by more than 0.05 dB.
+     - chain bench (function_tt, gm_corners) and its own row chain_settled
+   * - R8
+     - Gm at ss_cold had no margin to the lower limit.
+     - serious
+     - Switches at 1.8% of their segment at ss_cold. eta is measured by the eta bench and RL(31)
+       places Gm at tt.
+     - chain bench; eta bench for the record
+   * - R9
+     - Bit skew on the gain pins can register a far code for one cycle.
+     - minor
+     - Two agreeing samples, thermometer decode ahead of a 31-bit register.
+     - sequence bench; the self-checking logic bench is not built yet and stands in signoff/pending
+   * - R10
+     - The noise budget was about 5 dB optimistic.
+     - minor
+     - None beyond the plan. The stretch row is measured.
+     - noise bench (noise_100mhz)
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - #
+     - Case
+     - Result
+   * - C1
+     - The pole was measured only at code 31, where it is lowest, so the upper limit can be missed
+       at other codes.
+     - Held. The pole bench now measures codes 31 and 0 and prints the pole that lies furthest from
+       10 MHz, judged by our row pole_codes. At code 0 the mirrored current has a zero from the
+       currents of Cf and the Miller capacitor, which flow through M3 but are not copied by M5.
+       The corner then reads 22.7 MHz at tt, so the row fails and stands in signoff/pending.
+   * - C2
+     - Corner Gm is held to fixed limits around 4.0 mS, not to the typical value of the design.
+     - Held for the plan. The locked rows stay. A check against the Gm of the same design at tt is
+       not built yet and stands in signoff/pending, because a bench at one corner does not see the
+       figure of another.
+   * - C3
+     - tx_cmfb and tx_opamp can be designed to opposite meanings of cmc.
+     - Fixed. cmc drives the PMOS top current sources of the folded cascode and falls when the output
+       common mode rises (stated at the head of tx_opamp). tx_opamp has its own en port, driven by
+       cmfb_en, which turns its output-stage loads off.

@@ -1,0 +1,87 @@
+# tx_control
+
+tx_control is the digital control of the transmit modulator. It powers the analog blocks up and down in a fixed order from one enable pin, and turns the 5-bit gain code into the 31 thermometer lines of the resistor array. It runs on the 40 MHz reference clock and has an asynchronous active-low reset (`rst_n`). The RTL is `rtl/tx_control.sv`, which holds one `tx_sequencer` and one `tx_gain_decoder`.
+
+## Ports
+
+| Port | Direction | Width | Function |
+| --- | --- | --- | --- |
+| clk | in | 1 | 40 MHz reference clock |
+| rst_n | in | 1 | Asynchronous reset, active low |
+| en | in | 1 | Modulator enable, asynchronous to clk |
+| gain | in | 5 | Gain code, 0 to 31, asynchronous to clk |
+| bias_en | out | 1 | Bias block enable |
+| cmfb_en | out | 1 | Common-mode feedback enable |
+| lo_en | out | 1 | LO switching enable |
+| ready | out | 1 | Modulator ready, equal to lo_en |
+| th | out | 31 | Thermometer lines, th[k] is high when the code is above k |
+
+Every output comes straight from a flip-flop. Reset clears all of them, which is the off state with gain code 0.
+
+## Enable sequence
+
+`en` passes a two-flop synchroniser. The enables themselves hold the state of the sequence, so the sequencer needs nothing but a 5-bit counter beside them. On the first clock that sees the synchronised enable high, bias_en is set. We then count `CMFB_CYCLES` clocks before cmfb_en and `LO_CYCLES` more before lo_en and ready. When the synchronised enable goes low, one enable drops on each clock, lo_en (with ready) first, then cmfb_en, then bias_en.
+
+| Event | Clocks | Time at 40 MHz |
+| --- | --- | --- |
+| en rises to bias_en rises | 2 to 3 | 50 to 75 ns |
+| bias_en rises to cmfb_en rises | 12 (`CMFB_CYCLES`) | 300 ns |
+| cmfb_en rises to lo_en and ready rise | 22 (`LO_CYCLES`) | 550 ns |
+| en falls to lo_en and ready fall | 2 to 3 | 50 to 75 ns |
+| lo_en falls to cmfb_en falls | 1 | 25 ns |
+| cmfb_en falls to bias_en falls | 1 | 25 ns |
+
+The spread of 2 to 3 clocks comes from where en arrives within the clock period. When en arrives just after an edge, bias_en comes 75 ns later plus the clock-to-output delay of the flop and its driver (about 0.2 ns in the cosimulation), so the 75 ns budget is met to within that delay.
+
+A change of en during a sequence carries on from where the sequence stands. For example, if en falls while we wait for cmfb_en, bias_en drops on the first clock that sees the synchronised enable low, and nothing else is released. If en rises again while the drop is under way and cmfb_en is still high, lo_en is released after a fresh count of 22 clocks. cmfb_en is never high without bias_en, and lo_en is never high without cmfb_en.
+
+## Gain decoding
+
+The gain pins are synchronised by two flops, and one more register keeps the previous sample. A new code is taken only when two successive samples agree. The thermometer code is decoded from the sample ahead of the 31-bit th register, so the lines come from flops and the decoding is monotonic by construction.
+
+| Code | th[30:0] |
+| --- | --- |
+| 0 | all low |
+| 1 | th[0] high |
+| 15 | th[14:0] high |
+| 16 | th[15:0] high |
+| 31 | all high |
+
+The agreement check matters on the step from 15 (01111) to 16 (10000), where every bit changes. If the bits arrive a few nanoseconds apart, a clock edge can catch any mixture, 31 or 0 included. Such a sample exists for one clock only as long as the skew is shorter than a clock period, so it never matches its neighbour and th moves straight from 15 to 16 lines. A clean code change reaches th on the fourth clock edge (75 to 100 ns), and one clock later when a mixed sample was caught.
+
+## Cosimulation harness
+
+In ngspice the RTL runs in Icarus through a d_cosim instance. `benches/tb_control_cosim.sv` is the top level (timescale 1 ps). It has one 8-bit input port and two output ports, because the Icarus shim carries at most 32 bits a port (see `doc/failures/control_cosim_port_width.md`). d_cosim still sees one input vector and one output vector.
+
+`benches/tb_control.sp` wraps it as the subcircuit `tb_control`. Inputs enter through an adc_bridge with both levels at vdd/2 (see `doc/failures/control_bridge_threshold.md`). Every output leaves through a dac_bridge with inverted levels and one inverter of kit transistors on the subcircuit's vdd and vss (nmos 0.5/0.13 um, pmos 1/0.13 um), which stands in for the standard cell that will drive the line. Bridge and d_cosim delays are 20 ps, so the timing seen by the analog blocks is set by the clock and the inverters.
+
+The compiled model must exist before a run, so run `make rtl` from the project root first. It builds `build/rtl/tx_control.vvp`, and `make clean` removes it. A bench drops tb_control in as follows (ports are vdd, vss, clk, rst_n, en, g0 to g4, bias_en, cmfb_en, lo_en, ready, th0 to th30).
+
+```
+.include $ROOT/benches/tb_control.sp
+
+Xcontrol vdd 0 clk rst_n en g0 g1 g2 g3 g4 bias_en cmfb_en lo_en ready
++ th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18
++ th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30 tb_control
+```
+
+The d_cosim part is cheap. The harness with the inverters replaced by wires ran 3 us in 0.6 s. The 70 kit transistors of the drivers set the run time.
+
+## Results
+
+The bench `sequence` (`benches/sequence.sp`) drives tb_control alone with a 40 MHz clock through 100 Ohm, releases rst_n at 50 ns and ties the gain pins to vdd through 1 kOhm (code 31). en crosses vdd/2 at 203 ns, 2.9 ns after a clock edge, and falls at 2203 ns. Every output is loaded with 20 fF of wire. The figures below are from `signoff sim signoff/txmod.toml sequence --corner NAME` after `make rtl`, with the logs in `build/signoff/txmod.sim.sequence/spec/sequence/NAME/run.log`.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- |
+| t_bias_ns | 72.29 | 72.34 | 72.34 | 72.26 | 72.26 |
+| t_cmfb_ns | 372.25 | 372.30 | 372.30 | 372.22 | 372.22 |
+| t_lo_ns | 922.29 | 922.34 | 922.34 | 922.26 | 922.26 |
+| t_ready_ns | 922.29 | 922.34 | 922.34 | 922.26 | 922.26 |
+| th_high | 31 | 31 | 31 | 31 | 31 |
+| t_drop_lo_ns | 72.30 | 72.35 | 72.36 | 72.27 | 72.27 |
+| t_drop_cmfb_ns | 97.30 | 97.35 | 97.36 | 97.27 | 97.27 |
+| t_drop_bias_ns | 122.30 | 122.35 | 122.36 | 122.27 | 122.27 |
+
+cmfb_en follows bias_en by 300 ns and lo_en follows cmfb_en by 550 ns at every corner. The drops come in the order lo_en, cmfb_en, bias_en, 25 ns apart.
+
+A plain Icarus testbench, kept out of the repository, checked the logic further. It toggled the code between 15 and 16 2000 times with each bit moving at a random time within 20 ns and at a random clock phase. It then ran every pair of codes with the same skew, toggled en 3000 times at random intervals (many in mid-sequence) and checked reset. The sync stage caught 1035 mixed samples on the 15 to 16 steps, and th never showed a code other than the old or the new one, never moved more than one line on a one-step change and always stayed a thermometer code. The order rules held throughout, with at most one enable moving per clock. The worst en to bias_en delay was 74.999 ns with en 1 ps after an edge. With the agreement check removed from the decoder, the same testbench reported 1645 far codes.

@@ -17,11 +17,13 @@ Rg3 gain_src g3 1k
 Rg4 gain_src g4 1k
 
 * LO at 5.5 GHz with 15 ps edges, in two bursts around each input case
-* The reference runs from 1015 ns, the driver is parked until lo_en near 1022 ns. Between the
-* bursts the reference is held high, which keeps the quad static while the input steps.
+* lo_en rises near 1001 ns. Both bursts start on a whole number of LO periods from t = 0
+* (995.45 ns and 1300 ns), so the two cases share one LO phase. Between the bursts the reference
+* is held high, which keeps the quad static while the input steps.
 .param flo=5.5g tedge=15p
-Vsq sq 0 pulse({vdd_lo} 0 1015n {tedge} {tedge} {0.5/flo-tedge} {1/flo})
-Blo lo_src 0 V = ((time > 1055n) && (time < 1300n)) ? {vdd_lo} : v(sq)
+Vlohigh lo_high 0 {vdd_lo}
+Vburst1 lo_b1 lo_high pulse(0 {-vdd_lo} {5475/flo} {tedge} {tedge} {0.5/flo-tedge} {1/flo} 207)
+Vburst2 lo_src lo_b1 pulse(0 {-vdd_lo} {7150/flo} {tedge} {tedge} {0.5/flo-tedge} {1/flo} 171)
 Rloclk lo_src lo_clk 50
 
 * +200 mV, then -200 mV from 1060 ns, while the quad is static, on the 0.5 V DAC common mode
@@ -33,7 +35,7 @@ xsys vdd vdd_lo 0 dacp dacn refclk rst_n en g0 g1 g2 g3 g4 lo_clk lo_en lo_en re
 .control
 save lo_en v.xsys.xdut.xtank.vrfp#branch v.xsys.xdut.xtank.vrfn#branch xsys.xdut.rfp xsys.xdut.rfn
 * The LO edges set the step. reltol 1e-3 halves the points of the LO bursts, and Gm moved by
-* less than 0.01 dB against 1e-4 at tt.
+* 0.012 dB against 1e-4 at tt.
 option reltol=1e-3
 tran 1p 1331n 0 1n
 let idiff = (i(v.xsys.xdut.xtank.vrfp) - i(v.xsys.xdut.xtank.vrfn))/2

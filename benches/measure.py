@@ -203,6 +203,7 @@ def noise_dbc(density, full_scale):
 # benches
 
 TANK_OHM = 250.0
+FIRST_BURST_END = (5475 + 207) / 5.5e9
 
 def figure(name, value):
     if not math.isfinite(value):
@@ -214,7 +215,7 @@ def chain(folder):
     data = load(os.path.join(folder, "chain.txt"))
     t = column(data, "time")
     t_lo = crossing(t, column(data, "lo_en"), 0.6)
-    if t_lo > 1025e-9:
+    if t_lo + 30e-9 > FIRST_BURST_END:
         raise MeasureError(f"lo_en at {t_lo * 1e9:.1f} ns, too late for the first burst")
     flo = 5.5e9
     windows = ((t_lo + 10e-9, 1310e-9), (t_lo + 20e-9, 1320e-9))

@@ -16,9 +16,9 @@ Rg2 gain_src g2 1k
 Rg3 gain_src g3 1k
 Rg4 gain_src g4 1k
 
-* LO reference from 1015 ns, the driver follows the sequencer's lo_en
+* LO reference from 995 ns, the driver follows the sequencer's lo_en near 1001 ns
 .param flo=5.5g tedge=15p
-Vsq lo_src 0 pulse({vdd_lo} 0 1015n {tedge} {tedge} {0.5/flo-tedge} {1/flo})
+Vsq lo_src 0 pulse({vdd_lo} 0 {5475/flo} {tedge} {tedge} {0.5/flo-tedge} {1/flo} 170)
 Rloclk lo_src lo_clk 50
 
 Vdacp dacp 0 0.5
@@ -30,7 +30,7 @@ xsys vdd vdd_lo 0 dacp dacn refclk rst_n en g0 g1 g2 g3 g4 lo_clk lo_en lo_en re
 save lo_en vdd vdd#branch
 * The LO edges set the step, and reltol 1e-3 halves the points of the LO burst.
 option reltol=1e-3
-tran 1p 1050n 0 1n
+tran 1p 1030n 0 1n
 let lo_en = v(lo_en)
 let isupply = -i(vdd)
 let vsupply = v(vdd)

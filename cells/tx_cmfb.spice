@@ -13,12 +13,12 @@ XMB2 pb pb vdd vdd sg13_lv_pmos w=10u l=1u              $ diode, 4 uA/um
 XMT tail pb vdd vdd sg13_lv_pmos w=10u l=1u             $ 40 uA tail
 
 * error amplifier, PMOS pair for a 0.35 V input
-XMA da cm tail vdd sg13_lv_pmos w=20u l=1u ng=2         $ sense side
-XMB db vcm tail vdd sg13_lv_pmos w=20u l=1u ng=2        $ reference side
+XMA da cm tail vdd sg13_lv_pmos w=40u l=1u ng=8         $ sense side, weak inversion for gm
+XMB db vcm tail vdd sg13_lv_pmos w=40u l=1u ng=8        $ reference side
 XMDA da da vss vss sg13_lv_nmos w=2u l=1u               $ diode load
 XMDB db db vss vss sg13_lv_nmos w=2u l=1u               $ diode load
 XMO cmc db vss vss sg13_lv_nmos w=4u l=1u               $ 2x mirror, 40 uA into the cmc diode
-XMC cmc cmc vdd vdd sg13_lv_pmos w=10u l=1u             $ cmc diode, 40 uA sets MQ1/MQ2 to 0.14 mA each
+XMC cmc cmc vdd vdd sg13_lv_pmos w=10u l=1u ng=2        $ cmc diode, 40 uA sets XMQ1/XMQ2 to 0.08 mA each
 
 * hold while en is low
 XMEi enb en vss vss sg13_lv_nmos w=1u l=0.13u           $ enable inverter
@@ -27,14 +27,4 @@ XMGp gp enb vss vss sg13_lv_nmos w=4u l=0.13u           $ holds M3 off
 XMGn gn enb vss vss sg13_lv_nmos w=4u l=0.13u           $ holds M4 off
 XMHp outp enb vcm vss sg13_lv_nmos w=4u l=0.13u         $ clamps outp to vcm
 XMHn outn enb vcm vss sg13_lv_nmos w=4u l=0.13u         $ clamps outn to vcm
-
-* common-mode overload rescue
-* With the outputs near vdd the summing nodes cut the input pair off, and the sinks then hold gp
-* and gn low, a second stable state. Once the sensed common mode is 0.25 V above vcm we push
-* current into gp and gn to pull the outputs back. It never acts within the output swing.
-XMRs rs cm rx vss sg13_lv_nmos w=1u l=1u               $ on only well above vcm
-XMRe rx en vcm vss sg13_lv_nmos w=1u l=0.13u           $ idle in hold and power-down
-XMRu rs vss vdd vdd sg13_lv_pmos w=0.3u l=10u           $ weak pull-up, under 1 uA
-XMRp gp rs vdd vdd sg13_lv_pmos w=4u l=0.13u            $ about 0.8 mA, beats the sinks less top current
-XMRn gn rs vdd vdd sg13_lv_pmos w=4u l=0.13u            $ matches XMRp
 .ends tx_cmfb

@@ -8,8 +8,8 @@ XRinn bbn sumn vss rppd w=1u l=154.6u   $ Rin 40 kOhm
 * feedback, Rf in parallel with Cf
 XRfp outp sump vss rppd w=1u l=77.25u   $ Rf 20 kOhm, Rf/Rin = 0.5
 XRfn outn sumn vss rppd w=1u l=77.25u   $ Rf 20 kOhm
-XCfp outp sump cap_cmim w=22.6u l=22.6u $ Cf 0.77 pF, RfCf pole 10.3 MHz
-XCfn outn sumn cap_cmim w=22.6u l=22.6u $ Cf 0.77 pF
+XCfp outp sump cap_cmim w=23.05u l=23.05u $ Cf 0.80 pF, RfCf at 9.9 MHz so the corners centre on 10 MHz
+XCfn outn sumn cap_cmim w=23.05u l=23.05u $ Cf 0.80 pF
 
 * input common-mode shift to 0.30 V
 XRoffp sump vss vss rppd w=1u l=154.6u  $ Roff 40 kOhm, pulls 0.50 V DAC CM down to 0.30 V

@@ -4,24 +4,39 @@
 .subckt tx_opamp vdd vss inp inn gp gn outp outn cmc vbn vbp vcn vcp en
 
 * tail and input pair
-XMT tail vbp vdd vdd sg13_lv_pmos w=200u l=1u ng=20      $ 0.8 mA, 4 uA/um on vbp
+* The tail runs at a fifth of the vbp density from its own diode, so it saturates near 0.1 V and
+* leaves the pair room for the common mode to rise at ss_cold.
+XMTs tb vbn vss vss sg13_lv_nmos w=2u l=1u               $ 20 uA, one vbn reference finger
+XMTd tb tb vdd vdd sg13_lv_pmos w=25u l=1u ng=5          $ diode at 0.8 uA/um
+XMT tail tb vdd vdd sg13_lv_pmos w=940u l=1u ng=188      $ 0.75 mA, 188 fingers of XMTd's 5 um
 XM1 f1 inp tail tail sg13_lv_pmos w=200u l=0.5u ng=40     $ 100 um2 for 0.5 mV input sigma, short and well on source for tail headroom
 XM2 f2 inn tail tail sg13_lv_pmos w=200u l=0.5u ng=40     $ matches XM1
 
 * folding sinks and cascodes
-XMR1 nref vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=2       $ 40 uA, two fingers of the vbp reference
-XMR2 nref nref vss vss sg13_lv_nmos w=15u l=2u           $ diode, one finger of the sinks so the ratio holds
-XMS1 f1 nref vss vss sg13_lv_nmos w=225u l=2u ng=15       $ 0.6 mA, fifteen copies of XMR2, 450 um2 for matching
-XMS2 f2 nref vss vss sg13_lv_nmos w=225u l=2u ng=15       $ matches XMS1
-XMC1 gn vcn f1 vss sg13_lv_nmos w=40u l=0.5u ng=4        $ 0.35 mA, keeps f1 about 0.2 V
-XMC2 gp vcn f2 vss sg13_lv_nmos w=40u l=0.5u ng=4        $ matches XMC1
+* Each sink is two parts. The tracking part copies a tenth-size replica of the tail and pair, so
+* it always takes exactly the pair's current, whatever the input common mode does to the tail.
+* The fixed part takes the branch current that the top sources deliver. A pair starved by a high
+* common mode then no longer pulls gp/gn down, which removes the stuck state with the outputs at
+* vdd, and the tail's output conductance no longer closes a common-mode loop of its own.
+XMTr rtail tb vdd vdd sg13_lv_pmos w=95u l=1u ng=19        $ tail replica, a tenth of XMT
+XMA1 ntr inp rtail rtail sg13_lv_pmos w=10u l=0.5u ng=2     $ a twentieth of XM1
+XMA2 ntr inn rtail rtail sg13_lv_pmos w=10u l=0.5u ng=2     $ a twentieth of XM2
+XMAd ntr ntr vss vss sg13_lv_nmos w=15u l=2u               $ diode, one sink finger at 75 uA
+XMR1 nref vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=2         $ 40 uA, two fingers of the vbp reference
+XMR2 nref nref vss vss sg13_lv_nmos w=15u l=2u             $ diode, one sink finger at 40 uA
+XMS1 f1 ntr vss vss sg13_lv_nmos w=75u l=2u ng=5           $ tracking part, 0.38 mA, five copies of XMAd
+XMS2 f2 ntr vss vss sg13_lv_nmos w=75u l=2u ng=5           $ matches XMS1
+XMF1 f1 nref vss vss sg13_lv_nmos w=75u l=2u ng=5          $ fixed part, 0.2 mA, five copies of XMR2
+XMF2 f2 nref vss vss sg13_lv_nmos w=75u l=2u ng=5          $ matches XMF1
+XMC1 gn vcn f1 vss sg13_lv_nmos w=40u l=0.5u ng=4          $ cascode, 0.2 mA, keeps f1 about 0.2 V
+XMC2 gp vcn f2 vss sg13_lv_nmos w=40u l=0.5u ng=4          $ matches XMC1
 
 * top current sources, fixed part and common-mode part
-XMP1 t1 vbp vdd vdd sg13_lv_pmos w=24u l=1u ng=2         $ 0.09 mA fixed
-XMP2 t2 vbp vdd vdd sg13_lv_pmos w=24u l=1u ng=2         $ matches XMP1
-XMQ1 t1 cmc vdd vdd sg13_lv_pmos w=35u l=1u ng=7         $ 0.14 mA steered, the top then matches sink less pair
-XMQ2 t2 cmc vdd vdd sg13_lv_pmos w=35u l=1u ng=7         $ matches XMQ1
-XMK1 gn vcp t1 vdd sg13_lv_pmos w=60u l=0.5u ng=6        $ cascode, 0.35 mA
+XMP1 t1 vbp vdd vdd sg13_lv_pmos w=25u l=1u ng=5         $ 0.1 mA fixed, 5 um fingers as on vbp
+XMP2 t2 vbp vdd vdd sg13_lv_pmos w=25u l=1u ng=5         $ matches XMP1
+XMQ1 t1 cmc vdd vdd sg13_lv_pmos w=20u l=1u ng=4         $ 0.08 mA steered, sized from a .op so the CMFB sits near balance
+XMQ2 t2 cmc vdd vdd sg13_lv_pmos w=20u l=1u ng=4         $ matches XMQ1
+XMK1 gn vcp t1 vdd sg13_lv_pmos w=60u l=0.5u ng=6        $ cascode, 0.17 mA
 XMK2 gp vcp t2 vdd sg13_lv_pmos w=60u l=0.5u ng=6        $ matches XMK1
 
 * output stage loads, off while en is low
@@ -37,16 +52,16 @@ XMTn2 vbp en r2 vss sg13_lv_nmos w=1u l=0.13u            $ pass gate to vbp
 XMTp2 vbp enb r2 vdd sg13_lv_pmos w=2u l=0.13u           $ pass gate to vbp
 XRs1 r1 lg1 vss rppd w=0.5u l=60u b=1                    $ about 60 kOhm, with the load gate about 100 ns
 XRs2 r2 lg2 vss rppd w=0.5u l=60u b=1                    $ matches XRs1
-XML1 u1 lg1 vdd vdd sg13_lv_pmos w=125u l=1u ng=10       $ 0.5 mA load of M3
-XML2 u2 lg2 vdd vdd sg13_lv_pmos w=125u l=1u ng=10       $ matches XML1
+XML1 u1 lg1 vdd vdd sg13_lv_pmos w=125u l=1u ng=25       $ 0.5 mA load of M3, 5 um fingers as on vbp
+XML2 u2 lg2 vdd vdd sg13_lv_pmos w=125u l=1u ng=25       $ matches XML1
 XMLC1 outp vcp u1 vdd sg13_lv_pmos w=120u l=0.5u ng=10   $ cascode, keeps the load's gds out of Gsh
 XMLC2 outn vcp u2 vdd sg13_lv_pmos w=120u l=0.5u ng=10   $ matches XMLC1
 
 * Miller compensation with a nulling resistor
-XRz1 outp z1 vss rppd w=2u l=7.6u                        $ 1 kOhm, puts the zero near 100 MHz for phase lead at code 0
+XRz1 outp z1 vss rppd w=2u l=7.6u                        $ 1 kOhm, best margin at code 0 between 0.3 and 2 kOhm
 XRz2 outn z2 vss rppd w=2u l=7.6u                        $ matches XRz1
-XCc1 z1 gp cap_cmim w=36u l=36u                          $ 2 pF
-XCc2 z2 gn cap_cmim w=36u l=36u                          $ matches XCc1
+XCc1 z1 gp cap_cmim w=44.7u l=44.7u                      $ 3 pF, sized for the margin at code 0 where the output stage gain is highest
+XCc2 z2 gn cap_cmim w=44.7u l=44.7u                      $ matches XCc1
 
 * wire loads
 XWgp gp vss cparasitic c=30f

@@ -27,8 +27,9 @@ Findings of the first review
      - The RL table is geometric in 2/RL + Gsh, with Gsh counted (tools/gen_rl_array.py), and spans
        18 dB. The PMOS loads are cascoded and the CMFB sense is 517 kOhm a side. Switches are sized
        for 1.8% of their segment at ss_cold. The kit's NMOS has a low Early voltage, so the gds of
-       M3 alone is about 150 uS and Gsh is near 210 uS a side, above the 150 uS the plan allowed.
-       The table takes this value, and the range still comes out near 18 dB.
+       M3 alone is about 200 uS and Gsh is near 265 uS a side, above the 150 uS the plan allowed.
+       The table takes this value. At code 0 Gsh then sets most of the gain, so the range moves
+       with Gsh over the corners, and the gain bench measures it at each.
      - gain bench (gain_range, gain_monotonic, gain_step), every corner
    * - R2
      - The opamp offset reaches the outputs at a noise gain of 2, which with the ratio terms gives
@@ -53,13 +54,15 @@ Findings of the first review
        the state can hold.
      - serious
      - While cmfb_en is low the loads are off, gp/gn are held low and outp/outn are clamped to vcm.
-       On release the loads ramp in over about 100 ns. A common-mode rescue in tx_cmfb pushes gp/gn
-       up once the outputs sit 0.25 V above vcm, so the stuck state is no longer a solution.
+       On release the loads ramp in over about 100 ns. Each folding sink has a part that tracks a
+       replica of the tail and pair, so a pair starved by a high common mode no longer pulls gp/gn
+       down, and the stuck state is no longer a DC solution.
      - wake bench (wakeup) and its own row wake_cm (output common mode within 30 mV of 0.35 V)
    * - R6
      - At ss_hot the opamp's finite bandwidth pulls the pole below 7 MHz.
      - serious
-     - Opamp first stage at 0.73 mA in the pair, RfCf at 10.3 MHz.
+     - Opamp pair at 0.75 mA, Miller capacitors of 3 pF with 1 kOhm, RfCf at 9.9 MHz so that the
+       corners centre on 10 MHz.
      - pole bench (pole)
    * - R7
      - lo_en at 625 ns finds the mirrored current still in its tail.
@@ -100,7 +103,8 @@ Cases of the second reading
      - Held. The pole bench now measures codes 31 and 0 and prints the pole that lies furthest from
        10 MHz, judged by our row pole_codes. At code 0 the mirrored current has a zero from the
        currents of Cf and the Miller capacitor, which flow through M3 but are not copied by M5.
-       The corner then reads 22.7 MHz at tt, so the row fails and stands in signoff/pending.
+       With Gsh near 265 uS the zero sits close to the pole, and the corner reads about 120 MHz at
+       tt, so the row fails and stands in signoff/pending.
    * - C2
      - Corner Gm is held to fixed limits around 4.0 mS, not to the typical value of the design.
      - Held for the plan. The locked rows stay. A check against the Gm of the same design at tt is

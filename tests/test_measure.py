@@ -47,7 +47,7 @@ def test_gm_from_phasor_difference():
 
 def test_chain_known_answer(tmp_path):
     t = np.arange(0, 1340e-9, 1e-12)
-    lo_en = np.where(t > 1020e-9, 1.2, 0.0)
+    lo_en = np.where(t > 1001e-9, 1.2, 0.0)
     amplitude = np.where(t < 1060e-9, 0.8e-3, -0.8e-3)
     idiff = amplitude * np.cos(2 * math.pi * 5.5e9 * t)
     # the tank voltage lags by 30 deg and reads 250 Ohm times the current

@@ -5,8 +5,8 @@ import math
 import sys
 
 # targets at tt
-RL_MAX = 709.0           # ohm, code 31
-GSH = 210e-6             # S a side: Rf 50 uS, M3 gds about 150 uS, PMOS load and CMFB sense
+RL_MAX = 1005.0          # ohm, code 31, places Gm near 4.1 mS at tt
+GSH = 265e-6             # S a side: Rf 50 uS, M3 gds about 200 uS, PMOS load and CMFB sense
 RANGE_DB = 18.0
 CODES = 31
 

@@ -25,12 +25,15 @@ Vlohigh lo_high 0 {vdd_lo}
 Vburst1 lo_b1 lo_high pulse(0 {-vdd_lo} {5475/flo} {tedge} {tedge} {0.5/flo-tedge} {1/flo} 207)
 Vburst2 lo_src lo_b1 pulse(0 {-vdd_lo} {7150/flo} {tedge} {tedge} {0.5/flo-tedge} {1/flo} 171)
 Rloclk lo_src lo_clk 50
+Vburst1b lo_b1b 0 pulse(0 {vdd_lo} {5475/flo} {tedge} {tedge} {0.5/flo-tedge} {1/flo} 207)
+Vburst2b lo_srcb lo_b1b pulse(0 {vdd_lo} {7150/flo} {tedge} {tedge} {0.5/flo-tedge} {1/flo} 171)
+Rloclkb lo_srcb lo_clkb 50
 
 * +200 mV, then -200 mV from 1060 ns, while the quad is static, on the 0.5 V DAC common mode
 Vdacp dacp 0 pwl(0 0.6 1060n 0.6 1061n 0.4)
 Vdacn dacn 0 pwl(0 0.4 1060n 0.4 1061n 0.6)
 
-xsys vdd vdd_lo 0 dacp dacn refclk rst_n en g0 g1 g2 g3 g4 lo_clk lo_en lo_en ready tb_system
+xsys vdd vdd_lo 0 dacp dacn refclk rst_n en g0 g1 g2 g3 g4 lo_clk lo_clkb lo_en lo_en ready tb_system
 
 .control
 save lo_en v.xsys.xdut.xtank.vrfp#branch v.xsys.xdut.xtank.vrfn#branch xsys.xdut.rfp xsys.xdut.rfn

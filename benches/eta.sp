@@ -12,9 +12,11 @@ vddlo vddlo 0 {vdd_lo}
 * LO from the bench, 50 Ohm source
 vclk clk_src 0 pulse(0 {vdd_lo} 0 {tedge} {tedge} {0.5/flo-tedge} {1/flo})
 rclk clk_src clk_in 50
+vclkb clkb_src 0 pulse({vdd_lo} 0 0 {tedge} {tedge} {0.5/flo-tedge} {1/flo})
+rclkb clkb_src clk_inb 50
 ven en_src 0 {vdd_lo}
 ren en_src lo_en 1k
-xlo vddlo 0 clk_in lo_en lop lon tb_lo_driver
+xlo vddlo 0 clk_in clk_inb lo_en lop lon tb_lo_driver
 
 * quad into the tank
 xq mp mn lop lon rfp rfn 0 tx_quad

@@ -20,11 +20,13 @@ Rg4 gain_src g4 1k
 .param flo=5.5g tedge=15p
 Vsq lo_src 0 pulse({vdd_lo} 0 {5475/flo} {tedge} {tedge} {0.5/flo-tedge} {1/flo} 170)
 Rloclk lo_src lo_clk 50
+Vsqb lo_srcb 0 pulse(0 {vdd_lo} {5475/flo} {tedge} {tedge} {0.5/flo-tedge} {1/flo} 170)
+Rloclkb lo_srcb lo_clkb 50
 
 Vdacp dacp 0 0.5
 Vdacn dacn 0 0.5
 
-xsys vdd vdd_lo 0 dacp dacn refclk rst_n en g0 g1 g2 g3 g4 lo_clk lo_en lo_en ready tb_system
+xsys vdd vdd_lo 0 dacp dacn refclk rst_n en g0 g1 g2 g3 g4 lo_clk lo_clkb lo_en lo_en ready tb_system
 
 .control
 save lo_en vdd vdd#branch

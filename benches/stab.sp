@@ -11,6 +11,7 @@ Rdacn dacn bbn 50
 Rbias vdd bias_en 1k
 Rcmfb vdd cmfb_en 1k
 Rclk vdd_lo clk_in 50
+Rclkb 0 clk_inb 50
 Rlo vdd_lo lo_en 1k
 
 * leaf blocks wired as in tx_core, with the probes between them
@@ -21,7 +22,7 @@ Xcmfb vdd 0 cmfb_en outp outn vcm cmc gp gn vbn tx_cmfb
 Xmir 0 gp gn outp outn mp mn tx_mirror
 Xrl outp outn 0 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30 tx_rl_array
 Xquad mp mn lop lon rfp rfn 0 tx_quad
-Xlo vdd_lo 0 clk_in lo_en lop lon tb_lo_driver
+Xlo vdd_lo 0 clk_in clk_inb lo_en lop lon tb_lo_driver
 Xtank vdd rfp rfn tb_tank
 
 * differential Tian probe at the summing nodes, feedback side first

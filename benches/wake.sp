@@ -16,13 +16,14 @@ Rg2 gain_src g2 1k
 Rg3 gain_src g3 1k
 Rg4 gain_src g4 1k
 Rloclk vdd_lo lo_clk 50
+Rloclkb 0 lo_clkb 50
 Rlodrive vdd_lo lo_drive 1k
 
 * +200 mV differential on the 0.5 V DAC common mode
 Vdacp dacp 0 0.6
 Vdacn dacn 0 0.4
 
-xsys vdd vdd_lo 0 dacp dacn refclk rst_n en g0 g1 g2 g3 g4 lo_clk lo_drive lo_en ready tb_system
+xsys vdd vdd_lo 0 dacp dacn refclk rst_n en g0 g1 g2 g3 g4 lo_clk lo_clkb lo_drive lo_en ready tb_system
 
 .control
 save en v.xsys.xdut.xtank.vrfp#branch v.xsys.xdut.xtank.vrfn#branch xsys.xdut.xcore.outp xsys.xdut.xcore.outn

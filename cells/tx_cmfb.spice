@@ -18,7 +18,7 @@ XMB db vcm tail vdd sg13_lv_pmos w=40u l=1u ng=8        $ reference side
 XMDA da da vss vss sg13_lv_nmos w=2u l=1u               $ diode load
 XMDB db db vss vss sg13_lv_nmos w=2u l=1u               $ diode load
 XMO cmc db vss vss sg13_lv_nmos w=4u l=1u               $ 2x mirror, 40 uA into the cmc diode
-XMC cmc cmc vdd vdd sg13_lv_pmos w=10u l=1u ng=2        $ cmc diode, 40 uA sets XMQ1/XMQ2 to 0.08 mA each
+XMC cmc cmc vdd vdd sg13_lv_pmos w=10u l=1u ng=2        $ cmc diode, 40 uA sets XMQ1/XMQ2 to 0.09 mA each
 
 * hold while en is low
 XMEi enb en vss vss sg13_lv_nmos w=1u l=0.13u           $ enable inverter

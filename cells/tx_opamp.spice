@@ -13,7 +13,8 @@ XM1 f1 inp tail tail sg13_lv_pmos w=200u l=0.5u ng=40     $ 100 um2 for 0.5 mV i
 XM2 f2 inn tail tail sg13_lv_pmos w=200u l=0.5u ng=40     $ matches XM1
 
 * folding sinks and cascodes
-* Each sink is two parts. The tracking part copies a tenth-size replica of the tail and pair, so
+* Each sink is two parts, and both references are cascoded like the sinks, so their ratios hold
+* with this kit's low output resistance. The tracking part copies a tenth-size replica of the tail and pair, so
 * it always takes exactly the pair's current, whatever the input common mode does to the tail.
 * The fixed part takes the branch current that the top sources deliver. A pair starved by a high
 * common mode then no longer pulls gp/gn down, which removes the stuck state with the outputs at
@@ -21,21 +22,25 @@ XM2 f2 inn tail tail sg13_lv_pmos w=200u l=0.5u ng=40     $ matches XM1
 XMTr rtail tb vdd vdd sg13_lv_pmos w=95u l=1u ng=19        $ tail replica, a tenth of XMT
 XMA1 ntr inp rtail rtail sg13_lv_pmos w=10u l=0.5u ng=2     $ a twentieth of XM1
 XMA2 ntr inn rtail rtail sg13_lv_pmos w=10u l=0.5u ng=2     $ a twentieth of XM2
-XMAd ntr ntr vss vss sg13_lv_nmos w=15u l=2u               $ diode, one sink finger at 75 uA
+XMAc ntr vcl xa vss sg13_lv_nmos w=15u l=0.5u             $ cascode, holds XMAd at the sinks' drain voltage
+XMAd xa ntr vss vss sg13_lv_nmos w=15u l=2u                $ one sink finger at 75 uA
 XMR1 nref vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=2         $ 40 uA, two fingers of the vbp reference
-XMR2 nref nref vss vss sg13_lv_nmos w=15u l=2u             $ diode, one sink finger at 40 uA
+XMRc nref vcl xr vss sg13_lv_nmos w=8u l=0.5u              $ cascode, as XMAc
+XMR2 xr nref vss vss sg13_lv_nmos w=15u l=2u               $ one sink finger at 40 uA
 XMS1 f1 ntr vss vss sg13_lv_nmos w=75u l=2u ng=5           $ tracking part, 0.38 mA, five copies of XMAd
 XMS2 f2 ntr vss vss sg13_lv_nmos w=75u l=2u ng=5           $ matches XMS1
 XMF1 f1 nref vss vss sg13_lv_nmos w=75u l=2u ng=5          $ fixed part, 0.2 mA, five copies of XMR2
 XMF2 f2 nref vss vss sg13_lv_nmos w=75u l=2u ng=5          $ matches XMF1
-XMC1 gn vcn f1 vss sg13_lv_nmos w=40u l=0.5u ng=4          $ cascode, 0.2 mA, keeps f1 about 0.2 V
-XMC2 gp vcn f2 vss sg13_lv_nmos w=40u l=0.5u ng=4          $ matches XMC1
+XMCs vcl vbp vdd vdd sg13_lv_pmos w=5u l=1u               $ 20 uA, one vbp reference finger
+XMCd vcl vcl vss vss sg13_lv_nmos w=1u l=0.5u              $ diode at four times the cascode density
+XMC1 gn vcl f1 vss sg13_lv_nmos w=40u l=0.5u ng=4          $ cascode, 0.2 mA
+XMC2 gp vcl f2 vss sg13_lv_nmos w=40u l=0.5u ng=4          $ matches XMC1
 
 * top current sources, fixed part and common-mode part
 XMP1 t1 vbp vdd vdd sg13_lv_pmos w=25u l=1u ng=5         $ 0.1 mA fixed, 5 um fingers as on vbp
 XMP2 t2 vbp vdd vdd sg13_lv_pmos w=25u l=1u ng=5         $ matches XMP1
-XMQ1 t1 cmc vdd vdd sg13_lv_pmos w=20u l=1u ng=4         $ 0.08 mA steered, sized from a .op so the CMFB sits near balance
-XMQ2 t2 cmc vdd vdd sg13_lv_pmos w=20u l=1u ng=4         $ matches XMQ1
+XMQ1 t1 cmc vdd vdd sg13_lv_pmos w=22.5u l=1u ng=5        $ 0.09 mA steered, sized from a .op so the CMFB sits near balance
+XMQ2 t2 cmc vdd vdd sg13_lv_pmos w=22.5u l=1u ng=5        $ matches XMQ1
 XMK1 gn vcp t1 vdd sg13_lv_pmos w=60u l=0.5u ng=6        $ cascode, 0.17 mA
 XMK2 gp vcp t2 vdd sg13_lv_pmos w=60u l=0.5u ng=6        $ matches XMK1
 

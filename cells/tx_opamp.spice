@@ -55,10 +55,10 @@ XMTn1 vbp en r1 vss sg13_lv_nmos w=1u l=0.13u            $ pass gate to vbp, no 
 XMTp1 vbp enb r1 vdd sg13_lv_pmos w=2u l=0.13u           $ pass gate to vbp
 XMTn2 vbp en r2 vss sg13_lv_nmos w=1u l=0.13u            $ pass gate to vbp
 XMTp2 vbp enb r2 vdd sg13_lv_pmos w=2u l=0.13u           $ pass gate to vbp
-XRs1 r1 lg1 vss rppd w=0.5u l=60u b=1                    $ about 60 kOhm, with the load gate about 100 ns
-XRs2 r2 lg2 vss rppd w=0.5u l=60u b=1                    $ matches XRs1
-XML1 u1 lg1 vdd vdd sg13_lv_pmos w=125u l=1u ng=25       $ 0.5 mA load of M3, 5 um fingers as on vbp
-XML2 u2 lg2 vdd vdd sg13_lv_pmos w=125u l=1u ng=25       $ matches XML1
+XRs1 r1 lg1 vss rppd w=0.5u l=14.5u b=1                  $ about 15 kOhm, with the load gate about 100 ns
+XRs2 r2 lg2 vss rppd w=0.5u l=14.5u b=1                  $ matches XRs1
+XML1 u1 lg1 vdd vdd sg13_lv_pmos w=250u l=2u ng=50       $ 0.5 mA load of M3, l 2 um because its mismatch is copied five times
+XML2 u2 lg2 vdd vdd sg13_lv_pmos w=250u l=2u ng=50       $ matches XML1
 XMLC1 outp vcp u1 vdd sg13_lv_pmos w=120u l=0.5u ng=10   $ cascode, keeps the load's gds out of Gsh
 XMLC2 outn vcp u2 vdd sg13_lv_pmos w=120u l=0.5u ng=10   $ matches XMLC1
 

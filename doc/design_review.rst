@@ -24,12 +24,13 @@ Findings of the first review
        CMFB sense add to 2/RL. With 100 uS of such shunt and RL(0) of 4.5 kOhm the range falls to
        14.6 dB at ss_cold.
      - serious
-     - The RL table is geometric in 2/RL + Gsh, with Gsh counted (tools/gen_rl_array.py), and spans
-       18 dB. The PMOS loads are cascoded and the CMFB sense is 517 kOhm a side. Switches are sized
+     - The RL table is geometric in 2/RL + Gsh, with Gsh counted (tools/gen_rl_array.py). The PMOS loads are cascoded and the CMFB sense is 517 kOhm a side. Switches are sized
        for 1.8% of their segment at ss_cold. The kit's NMOS has a low Early voltage, so the gds of
        M3 alone is about 200 uS and Gsh is near 265 uS a side, above the 150 uS the plan allowed.
-       The table takes this value. At code 0 Gsh then sets most of the gain, so the range moves
-       with Gsh over the corners, and the gain bench measures it at each.
+       The table takes this value and spans 17 dB, because 18 dB is out of reach once Gm sits at
+       4.1 mS. At code 0 Gsh then sets most of the gain, so the range moves with Gsh over the
+       corners, and the gain bench measures it at each. The 150 uS bound of the fix is not met and
+       stands in signoff/pending.
      - gain bench (gain_range, gain_monotonic, gain_step), every corner
    * - R2
      - The opamp offset reaches the outputs at a noise gain of 2, which with the ratio terms gives
@@ -73,8 +74,8 @@ Findings of the first review
    * - R8
      - Gm at ss_cold had no margin to the lower limit.
      - serious
-     - Switches at 1.8% of their segment at ss_cold. eta is measured by the eta bench and RL(31)
-       places Gm at tt.
+     - Switches at 1.8% of their segment at ss_cold. The eta bench reads 1.22 at tt and 1.31 at
+       ss_cold (doc/quad.md), and RL(31) of 1.1 kOhm places Gm at 4.15 mS at tt.
      - chain bench; eta bench for the record
    * - R9
      - Bit skew on the gain pins can register a far code for one cycle.

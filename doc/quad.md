@@ -13,17 +13,16 @@ The quad (`cells/tx_quad.spice`) is four sg13_lv_nmos switches of w=100u l=0.13u
 
 ## LO driver (bench only)
 
-`benches/tb_lo_driver.sp` splits clk_in into a complement (one inverter) and a true phase (two inverters), with a weak cross-coupled pair between them. Two NAND gates with lo_en follow, then a predriver and the output stage on each side. With lo_en low both NANDs give a high output, so lop and lon both park high.
+`benches/tb_lo_driver.sp` is one NAND stage per phase. The bench source gives both phases,
+each through 50 Ohm, with 15 ps edges. lop is the NAND of lo_en with clk_inb, and lon the NAND of
+lo_en with clk_in, so lop follows clk_in and lon follows clk_inb while lo_en is high, and both
+park high while it is low. Each NAND has a stacked 128/0.13 um pull-down and a 160/0.13 um
+pull-up on its clock input, and a small 8 um PMOS on lo_en that holds the output high when
+parked. Quad static (lop high, lon low) is clk_in held high and clk_inb held low.
 
-| Stage | NMOS | PMOS |
-|-------|------|------|
-| split (complement / true) | 12u / 6u + 12u | 28u / 14u + 28u |
-| cross-coupled pair | 1.5u | 3.5u |
-| NAND, clock input | 24u (with 64u lo_en device in series) | 48u (4u lo_en device in parallel) |
-| predriver | 24u | 56u |
-| output | 48u | 112u |
-
-All devices are l=0.13u. At tt the edges at the quad gates are 23 to 27 ps (10 to 90%) and lop is high for 95 ps of the 182 ps period. The true path carries one inverter more than the complement, so lop leads lon by 25 to 30 ps at tt (about 35 ps at ss, -20 C). This skew is larger than we want (see `doc/failures/quad_lo_driver.md`).
+An earlier chain of inverters at fanout 2 lost its swing at ss_cold (see
+`doc/failures/quad_lo_driver.md`). With one stage the gates swing from about -0.1 V to 1.27 V at
+tt and to 1.29 V at ss_cold, because the bench source drives the stage directly.
 
 ## Tank (bench only)
 
@@ -31,14 +30,23 @@ All devices are l=0.13u. At tt the edges at the quad gates are 23 to 27 ps (10 t
 
 ## eta bench
 
-`benches/eta.sp` feeds the quad from two w=300u l=1.3u copies, each gate driven through 1 kOhm. A secant search on the operating point (8 steps) sets the gates for 3.98 mA and 1.02 mA. The deck runs 30 ns of LO for that case and for the swapped case. After `linearize` on the 0.5 ps grid, it takes the 5.5 GHz phasor of (i_rfp - i_rfn)/2 over 20 to 30 ns and over 10 to 20 ns (55 periods each), using twice the mean of i*cos and i*sin. eta is the magnitude of the difference of the two phasors, divided by (4/pi) times half the difference of the mean copy currents (measured over the same window). The bench prints `eta`, `mp_v` (the mean voltage of the source that carries the larger current, the lower of the two) and `drift_db` (last window against the one before it).
+`benches/eta.sp` feeds the quad from two w=300u l=1.3u copies, each gate driven through 1 kOhm.
+A secant search on the operating point (8 steps) sets the gates for 3.98 mA and 1.02 mA. The deck
+runs 30 ns of LO for that case and for the swapped case and writes the vectors, and
+`benches/measure.py eta` takes the 5.5 GHz phasor of the tank's differential voltage over 20 to
+30 ns and over 10 to 20 ns (55 periods each). eta is the magnitude of the difference of the two
+phasors over 250 Ohm, divided by (4/pi) times half the difference of the mean copy currents. The
+bench prints `eta`, `mp_v` (the lower of the two mean source voltages) and `drift_db`.
 
-| Corner | eta | mp_v (V) | drift_db | run time |
-|--------|-----|----------|----------|----------|
-| tt | 1.3227 | 0.435 | -8.6e-5 | 38 s |
-| ss_cold | 0.7554 | 0.394 | 2.4e-4 | 49 s |
-| ss_hot | 0.9518 | 0.392 | -1.8e-4 | 45 s |
-| ff_cold | 1.2851 | 0.529 | -3.3e-5 | 41 s |
-| ff_hot | 1.3026 | 0.551 | -2.6e-5 | 45 s |
+| Corner | eta | mp_v (V) |
+|--------|-----|----------|
+| tt | 1.22 | 0.401 |
+| ss_cold | 1.31 | 0.294 |
 
-Note that these eta figures are not yet trustworthy as a commutation efficiency. At tt the meter current leads the tank voltage by about 30 degrees, because the meters read the tank with its reduced capacitor and without the quad drain capacitance, so the magnitude holds a large reactive part. Even the in-phase part (tank voltage over 250 Ohm) is 1.11 to 1.14 times the ideal figure, with the bench driver and with ideal complementary LO sources alike. We suspect LO feedthrough through the switches' Cgd, which depends on the switch current and so does not cancel between the two cases. This needs to be resolved before the chain bench copies the method.
+Figures from `signoff sim signoff/txmod.toml eta --corner tt` and `--corner ss_cold` on the
+schematic with the NAND driver. eta above 1 is not a commutation efficiency in the usual sense,
+and we have not isolated its cause. The source nodes mp and mn swing by about 0.3 V peak to peak
+at tt as the LO switches, and a likely cause is that the copies' output conductance turns this
+ripple into a current that depends on the copy current and that the quad mixes to the
+fundamental. We read eta here only
+to place RL(31), which the chain bench sets directly.

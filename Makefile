@@ -5,9 +5,13 @@ BUILD := build/rtl
 RTL := rtl/tx_sequencer.sv rtl/tx_gain_decoder.sv rtl/tx_control.sv
 BENCHES := startup sequence eta pole stab wake chain gain im3 offset noise power
 
-.PHONY: all rtl typical test signoff rl_array clean
+.PHONY: all deps rtl typical plots test signoff rl_array clean
 
 all: rtl
+
+# Python packages of the measurements, tests and plots
+deps:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore -r requirements.txt
 
 rtl: $(BUILD)/tx_control.vvp
 
@@ -17,19 +21,22 @@ $(BUILD)/tx_control.vvp: benches/tb_control_cosim.sv $(RTL)
 	@mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -s tb_control_cosim -o $@ $^
 
-# every bench of the whole circuit at tt, then their tables
-typical: rtl
-	@for bench in $(BENCHES); do \
-		signoff sim signoff/txmod.toml $$bench --corner tt > build/typical_$$bench.log 2>&1 \
-			|| { cat build/typical_$$bench.log; exit 1; }; \
-		head -n 1 build/typical_$$bench.log; \
-	done
+# every bench of the whole circuit at tt, six at a time, then their tables
+typical: deps rtl
+	@mkdir -p build
+	@printf '%s\n' $(BENCHES) | xargs -P 6 -I{} sh -c \
+		'signoff sim signoff/txmod.toml {} --corner tt > build/typical_{}.log 2>&1 \
+		|| { echo "bench {} failed, see build/typical_{}.log"; exit 255; }'
+	@for bench in $(BENCHES); do head -n 1 build/typical_$$bench.log; done
 	@$(PYTHON) tools/typical_table.py $(BENCHES)
 
-test: rtl
+plots: deps
+	$(PYTHON) tools/plot_curves.py
+
+test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: deps rtl
 	signoff run signoff/txmod.toml
 
 rl_array:

@@ -45,20 +45,23 @@ XMK1 gn vcp t1 vdd sg13_lv_pmos w=60u l=0.5u ng=6        $ cascode, 0.17 mA
 XMK2 gp vcp t2 vdd sg13_lv_pmos w=60u l=0.5u ng=6        $ matches XMK1
 
 * output stage loads, off while en is low
-* The load gates are pulled to vdd in hold and ramp down to vbp through XRs1/XRs2 on release, so the
-* 0.5 mA loads come in over about 100 ns and the first stage can bring gp up with them.
+* The loads take their gate from a local diode, not from vbp, so the charge of their large gates
+* does not upset the other vbp copies at release. The gates are pulled to vdd in hold and ramp
+* down through XRs1/XRs2 on release, so the loads come in over about 50 ns.
 XMEi enb en vss vss sg13_lv_nmos w=1u l=0.13u            $ enable inverter
 XMEp enb en vdd vdd sg13_lv_pmos w=2u l=0.13u            $ enable inverter
+XMLs lb vbn vss vss sg13_lv_nmos w=4u l=1u               $ 40 uA, two vbn reference fingers
+XMLd lb lb vdd vdd sg13_lv_pmos w=20u l=2u ng=4          $ load diode, a tenth of XML1
 XMH1 lg1 en vdd vdd sg13_lv_pmos w=2u l=0.13u            $ holds load 1 off
 XMH2 lg2 en vdd vdd sg13_lv_pmos w=2u l=0.13u            $ holds load 2 off
-XMTn1 vbp en r1 vss sg13_lv_nmos w=1u l=0.13u            $ pass gate to vbp, no current in hold
-XMTp1 vbp enb r1 vdd sg13_lv_pmos w=2u l=0.13u           $ pass gate to vbp
-XMTn2 vbp en r2 vss sg13_lv_nmos w=1u l=0.13u            $ pass gate to vbp
-XMTp2 vbp enb r2 vdd sg13_lv_pmos w=2u l=0.13u           $ pass gate to vbp
-XRs1 r1 lg1 vss rppd w=0.5u l=14.5u b=1                  $ about 15 kOhm, with the load gate about 100 ns
+XMTn1 lb en r1 vss sg13_lv_nmos w=1u l=0.13u             $ pass gate to the load diode, no current in hold
+XMTp1 lb enb r1 vdd sg13_lv_pmos w=2u l=0.13u            $ pass gate to the load diode
+XMTn2 lb en r2 vss sg13_lv_nmos w=1u l=0.13u             $ pass gate to the load diode
+XMTp2 lb enb r2 vdd sg13_lv_pmos w=2u l=0.13u            $ pass gate to the load diode
+XRs1 r1 lg1 vss rppd w=0.5u l=14.5u b=1                  $ about 15 kOhm, with the load gate about 50 ns
 XRs2 r2 lg2 vss rppd w=0.5u l=14.5u b=1                  $ matches XRs1
-XML1 u1 lg1 vdd vdd sg13_lv_pmos w=250u l=2u ng=50       $ 0.5 mA load of M3, l 2 um because its mismatch is copied five times
-XML2 u2 lg2 vdd vdd sg13_lv_pmos w=250u l=2u ng=50       $ matches XML1
+XML1 u1 lg1 vdd vdd sg13_lv_pmos w=200u l=2u ng=40       $ 0.4 mA load of M3, l 2 um because its mismatch is copied five times
+XML2 u2 lg2 vdd vdd sg13_lv_pmos w=200u l=2u ng=40       $ matches XML1
 XMLC1 outp vcp u1 vdd sg13_lv_pmos w=120u l=0.5u ng=10   $ cascode, keeps the load's gds out of Gsh
 XMLC2 outn vcp u2 vdd sg13_lv_pmos w=120u l=0.5u ng=10   $ matches XMLC1
 

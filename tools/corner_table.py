@@ -1,0 +1,39 @@
+#!/usr/bin/env python3
+"""Prints the figures of the last `signoff run` as one table, a column a corner."""
+
+import csv
+import os
+import sys
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+
+
+def main(path):
+    if not os.path.isfile(path):
+        sys.exit(f"no {path}; run signoff run signoff/txmod.toml first")
+    rows = {}
+    order = []
+    with open(path) as handle:
+        for record in csv.DictReader(handle):
+            name = record["row"]
+            if name not in rows:
+                rows[name] = {"unit": record["unit"], "netlist": record["netlist"]}
+                order.append(name)
+            where = record["where"]
+            corner = where.split(",")[0]
+            value = float(record["value"])
+            if "3sigma" in where:
+                # both signs of the three-sigma bound are listed, keep the larger
+                previous = rows[name].get(corner)
+                if previous is not None and abs(float(previous)) >= abs(value):
+                    continue
+            rows[name][corner] = f"{value:.4g}"
+    print("| Row | Unit | " + " | ".join(CORNERS) + " |")
+    print("|---|---|" + "---|" * len(CORNERS))
+    for name in order:
+        cells = [rows[name].get(corner, "") for corner in CORNERS]
+        print(f"| {name} | {rows[name]['unit']} | " + " | ".join(cells) + " |")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "signoff", "txmod", "spec", "values.csv"))

@@ -22,11 +22,13 @@ $(BUILD)/tx_control.vvp: benches/tb_control_cosim.sv $(RTL)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -s tb_control_cosim -o $@ $^
 
 # every bench of the whole circuit at tt, six at a time, then their tables
+# A bench whose row is missed still prints its figures; one that prints none has failed.
 typical: deps rtl
 	@mkdir -p build
 	@printf '%s\n' $(BENCHES) | xargs -P 6 -I{} sh -c \
-		'signoff sim signoff/txmod.toml {} --corner tt > build/typical_{}.log 2>&1 \
-		|| { echo "bench {} failed, see build/typical_{}.log"; exit 255; }'
+		'signoff sim signoff/txmod.toml {} --corner tt > build/typical_{}.log 2>&1; \
+		grep -Eq "^{} tt( mismatch)?: [a-z0-9_]*=" build/typical_{}.log \
+		|| { echo "bench {} gave no figures, see build/typical_{}.log"; exit 255; }'
 	@for bench in $(BENCHES); do head -n 1 build/typical_$$bench.log; done
 	@$(PYTHON) tools/typical_table.py $(BENCHES)
 

@@ -36,8 +36,9 @@ Findings of the first review
      - The opamp offset reaches the outputs at a noise gain of 2, which with the ratio terms gives
        107 to 112 uA at three sigma against 93 uA.
      - serious
-     - Input pair of 100 um2 a device, folding sinks of 450 um2 at l 2 um, M3 to M6 at l 1.3 um with
-       every copy a separate unit instance, feedback rppd at w 1 um.
+     - Input pair of 100 um2 a device, folding sinks of 300 um2 at l 2 um, M3 to M6 at l 1.3 um
+       with every copy a separate unit instance, feedback rppd at w 1 um. The output-stage loads,
+       whose mismatch M5 copies five times, are 200/2 um.
      - offset bench, 50 seeded samples at tt (offset)
    * - R3
      - Normalising to the whole swing between +-400 mV divides by twice the full-scale current.
@@ -75,7 +76,7 @@ Findings of the first review
      - Gm at ss_cold had no margin to the lower limit.
      - serious
      - Switches at 1.8% of their segment at ss_cold. The eta bench reads 1.22 at tt and 1.31 at
-       ss_cold (doc/quad.md), and RL(31) of 1.1 kOhm places Gm at 4.15 mS at tt.
+       ss_cold (doc/quad.md), and RL(31) of 1.1 kOhm places Gm at 4.16 mS at tt.
      - chain bench; eta bench for the record
    * - R9
      - Bit skew on the gain pins can register a far code for one cycle.
@@ -104,13 +105,14 @@ Cases of the second reading
      - Held. The pole bench now measures codes 31 and 0 and prints the pole that lies furthest from
        10 MHz, judged by our row pole_codes. At code 0 the mirrored current has a zero from the
        currents of Cf and the Miller capacitor, which flow through M3 but are not copied by M5.
-       With Gsh near 265 uS the zero sits close to the pole, and the corner reads about 120 MHz at
-       tt, so the row fails and stands in signoff/pending.
+       With Gsh near the conductance of RL the zero sits close to the pole, and the corner reads
+       73 to 102 MHz over the corners, so the row fails and stands in signoff/pending.
    * - C2
      - Corner Gm is held to fixed limits around 4.0 mS, not to the typical value of the design.
      - Held for the plan. The locked rows stay. A check against the Gm of the same design at tt is
-       not built yet and stands in signoff/pending, because a bench at one corner does not see the
-       figure of another.
+       not built and stands in signoff/pending, because a bench at one corner does not see the
+       figure of another. In the last sign-off run the corners lie from -1.0 dB (ss_hot) to
+       +0.9 dB (ff_cold) of the 4.16 mS at tt.
    * - C3
      - tx_cmfb and tx_opamp can be designed to opposite meanings of cmc.
      - Fixed. cmc drives the PMOS top current sources of the folded cascode and falls when the output

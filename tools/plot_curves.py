@@ -16,7 +16,7 @@ import measure  # noqa: E402
 
 RUNS = os.path.join("build", "signoff")
 OUT = os.path.join("doc", "plots")
-NOTE = "schematic, tt, make typical"
+NOTE = "schematic, tt"
 
 
 def run_folder(bench):
@@ -52,7 +52,7 @@ def pole_plot():
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("mirrored current (dB)")
     axis.set_ylim(-30, 5)
-    axis.set_title(f"Baseband response of the conversion current ({NOTE})", fontsize=9)
+    axis.set_title(f"Mirrored current against frequency ({NOTE})", fontsize=9)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()

@@ -1,7 +1,7 @@
 # txmod
 
 txmod is the I-channel transmit modulator of a 5 to 6 GHz WLAN transceiver in IHP SG13G2. One
-feedback stage sets the baseband pole, steps the gain over 18 dB and drives an active
+feedback stage sets the baseband pole, steps the gain over about 17.5 dB and drives an active
 current-commutating mixer, in place of the usual filter, VGA and mixer transconductor in series.
 A folded-cascode opamp closes its loop through Rf and Cf, so its output voltage carries a single
 pole at 10 MHz. The class-A output devices M3/M4 deliver that voltage into a bridge of rppd
@@ -26,10 +26,52 @@ benches through d_cosim with Icarus. The benches are plain ngspice decks in `ben
 
 ## Results
 
-Figures at tt (27 C, 1.2 V) on the schematic, from `make typical`. Corners are in the table of
-the last `signoff run`. A row marked missed stands in `signoff/pending`.
+Every figure below is from the schematic, in the `signoff run signoff/txmod.toml` of the five
+corners (tt is 27 C at 1.2 V, the others are slow or fast at -20 C or 85 C and 1.14 V or 1.26 V),
+printed by `tools/corner_table.py`. The run ends `SIGNOFF OPEN`: every binding row that has a
+bench is met, and what is open is listed in `signoff/pending` (the model, the logic bench and
+flow, the layouts, three planted faults, and our own row pole_codes). No block is drawn yet.
 
-RESULTS_TABLE
+| Row | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| gain_range | dB | 17.88 | 17.97 | 17.93 | 17.81 | 17.37 |
+| gain_monotonic | dB | 0.5478 | 0.5534 | 0.5451 | 0.5479 | 0.515 |
+| gain_step | dB | 0.6321 | 0.6378 | 0.6467 | 0.6214 | 0.6248 |
+| pole | MHz | 9.679 | 8.178 | 7.769 | 12.26 | 11.5 |
+| im3 | dBc | -56.96 | -60.84 | -53.29 | -58.74 | -46.67 |
+| gm_corners | mS | 4.156 | 3.936 | 3.706 | 4.613 | 4.117 |
+| wakeup | ns | 447.6 | 503.3 | 514.6 | 427.1 | 539.6 |
+| offset | % | 2.564 |  |  |  |  |
+| power | mW | 8.026 |  |  |  |  |
+| im3_stretch | dBc | -56.96 | -60.84 | -53.29 | -58.74 | -46.67 |
+| noise_100mhz | dBc/Hz | -151 | -150.4 | -150.8 | -151.4 | -151.3 |
+| function_tt | mS | 4.156 |  |  |  |  |
+| pm_opamp | deg | 71.49 | 70.35 | 72.62 | 69.82 | 69.77 |
+| pm_cmfb | deg | 65.9 | 72.14 | 71.38 | 62 | 59.91 |
+| startup_current | uA | 19.74 | 14.71 | 19.53 | 20.63 | 27.53 |
+| startup_time | ns | 174 | 189.5 | 155.8 | 168.3 | 128.3 |
+| pole_codes | MHz | 86.53 | 87.66 | 73.18 | 101.8 | 84.13 |
+| wake_cm | mV | 4.479 | 2.029 | 6.843 | 8.644 | 2.769 |
+| chain_settled | dB | 0.005165 | 0.0006557 | 0.003943 | 0.006766 | 0.01292 |
+
+| Row | Limit |
+|---|---|
+| gain_range, gain_monotonic, gain_step | at least 15 dB, at least 0 dB, at most 1 dB |
+| pole | 7 to 13 MHz at code 31 |
+| im3 (im3_stretch) | at most -45 dBc (-55 dBc) |
+| gm_corners, function_tt | 3.178 to 5.036 mS, 3.776 to 4.237 mS at tt |
+| wakeup | at most 1000 ns |
+| offset | within 3.162% at three sigma, 50 samples at tt |
+| power | at most 12 mW at tt |
+| noise_100mhz (stretch) | at most -145 dBc/Hz, an estimate from .noise |
+| pm_opamp, pm_cmfb | at least 55 deg, at least 45 deg, worst of 32 codes |
+| startup_current, startup_time | at least 5 uA, at most 500 ns |
+| pole_codes, wake_cm, chain_settled (our own) | 7 to 13 MHz at codes 0 and 31, within 30 mV of 0.35 V, at most 0.05 dB |
+
+![gain against code](doc/plots/gain_code.png) ![mirrored current against frequency](doc/plots/pole.png)
+
+The plots come from `make typical` at tt on the schematic, drawn by `make plots`
+(`tools/plot_curves.py`).
 
 ## Use
 

@@ -26,7 +26,8 @@ Findings of the first review
      - serious
      - The RL table is geometric in 2/RL + Gsh, with Gsh counted (tools/gen_rl_array.py). The PMOS loads are cascoded and the CMFB sense is 517 kOhm a side. Switches are sized
        for 1.8% of their segment at ss_cold. The kit's NMOS has a low Early voltage, so the gds of
-       M3 alone is about 200 uS and Gsh is near 265 uS a side, above the 150 uS the plan allowed.
+       M3 is most of Gsh, which reads about 230 uS a side at tt from the gain bench, above the
+       150 uS the plan allowed. The table assumes 265 uS.
        The table takes this value and spans 17 dB, because 18 dB is out of reach once Gm sits at
        4.1 mS. At code 0 Gsh then sets most of the gain, so the range moves with Gsh over the
        corners, and the gain bench measures it at each. The 150 uS bound of the fix is not met and

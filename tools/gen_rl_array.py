@@ -6,7 +6,7 @@ import sys
 
 # targets at tt
 RL_MAX = 1100.0          # ohm, code 31, places Gm near 4.1 mS at tt
-GSH = 265e-6             # S a side: Rf 50 uS, M3 gds about 200 uS, PMOS load and CMFB sense
+GSH = 265e-6             # S a side: Rf 50 uS, gds of M3 for most of the rest, PMOS load, CMFB sense
 RANGE_DB = 17.0         # dB, leaves room for Gsh to grow by a third before 15 dB
 CODES = 31
 

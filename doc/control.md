@@ -82,6 +82,6 @@ The bench `sequence` (`benches/sequence.sp`) drives tb_control alone with a 40 M
 | t_drop_cmfb_ns | 97.30 | 97.35 | 97.36 | 97.27 | 97.27 |
 | t_drop_bias_ns | 122.30 | 122.35 | 122.36 | 122.27 | 122.27 |
 
-cmfb_en follows bias_en by 300 ns and lo_en follows cmfb_en by 550 ns at every corner. The drops come in the order lo_en, cmfb_en, bias_en, 25 ns apart.
+These runs were made with drivers of two inverters a line. With the present single inverter, `make typical` gives 72.25 ns, 372.34 ns and 922.25 ns for t_bias_ns, t_cmfb_ns and t_lo_ns at tt. cmfb_en follows bias_en by 300 ns and lo_en follows cmfb_en by 550 ns at every corner. The drops come in the order lo_en, cmfb_en, bias_en, 25 ns apart.
 
 A plain Icarus testbench, kept out of the repository, checked the logic further. It toggled the code between 15 and 16 2000 times with each bit moving at a random time within 20 ns and at a random clock phase. It then ran every pair of codes with the same skew, toggled en 3000 times at random intervals (many in mid-sequence) and checked reset. The sync stage caught 1035 mixed samples on the 15 to 16 steps, and th never showed a code other than the old or the new one, never moved more than one line on a one-step change and always stayed a thermometer code. The order rules held throughout, with at most one enable moving per clock. The worst en to bias_en delay was 74.999 ns with en 1 ps after an edge. With the agreement check removed from the decoder, the same testbench reported 1645 far codes.

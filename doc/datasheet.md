@@ -70,4 +70,4 @@ estimate from .noise of the baseband path, because ngspice has no periodic noise
 | Mirror copies (K = 5) | 2.0 mA a side into the quad |
 | Output common mode | 0.35 V |
 | RL at code 31 / code 0 | 1.1 kOhm / 68 kOhm |
-| Output-node shunt Gsh | about 265 uS a side assumed in the RL table |
+| Output-node shunt Gsh | about 230 uS a side (gain bench), 265 uS assumed in the RL table |

@@ -1,0 +1,31 @@
+# Simulation notes
+
+These are the checks we made of the simulator and the kit before trusting the benches, and the
+settings the benches depend on.
+
+## Checks made once
+
+| Check | How it was run | Result |
+|---|---|---|
+| MOS junction capacitances are not zero | .op of tx_bias at tt in ngspice, outside signoff, with `show` | Xn1: cjs 0.81 fF, cjd 0.68 fF, with as/ad of 0.68 pm2 computed by the kit. Xp2: cjs 1.83 fF, cjd 1.46 fF |
+| rppd makes thermal noise | .noise of a 40 kOhm rppd (w 1 um) into 1 fF at 1 MHz, res_typ, sparse solver, outside signoff | 25.68 nV/sqrt(Hz), against 25.75 nV/sqrt(Hz) for 4kTR at 27 C |
+| The noise bench runs on the sparse solver | run.log of `signoff sim ... noise` | "Using SPARSE 1.3 as Direct Linear Solver" |
+| reltol of 1e-3 in the chain bench | the chain bench at tt with reltol 1e-3 and 1e-4 | Gm 4.1327 mS and 4.1382 mS, 0.012 dB apart; the 1e-3 run has half the time points in the LO bursts |
+
+## Settings
+
+The [spice] options of the configuration are `method=gear reltol=1e-4 rshunt=1e10`. Gear and
+the tight reltol keep the kit's MOS models out of 'timestep too small'. rshunt puts 10 GOhm from
+every node to ground, without which the .op of the static benches did not converge at ss_cold
+(see `doc/failures/sim_op_ss_cold.md`). At ss_cold and ss_hot the .op of the static benches still
+ends in ngspice's transient fallback, which signoff notes. The pole bench fails if the output
+common mode of that .op is more than 0.1 V from 0.35 V, so a stuck state would not pass unseen.
+
+The chain and power benches set reltol to 1e-3 for their own run, because the LO edges set the
+time step there and the run time halves.
+
+## Figures and where they come from
+
+Every bench writes its vectors with `wrdata` into its run folder, and `benches/measure.py`
+computes the figures from them. `tests/test_measure.py` holds its tests: signals with known
+answers, unequal values in both orders where a worst is picked, and missing or garbled inputs.

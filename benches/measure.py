@@ -113,8 +113,23 @@ def last_outside(t, x, final, band_db, t_start):
     return float(t[outside][-1])
 
 
-def crossing(t, x, level, rising=True):
-    """First time x crosses level in the given direction, interpolated."""
+def last_outside_share(t, x, final, share, t_start):
+    """Last time after t_start at which x differs from final by more than share of it."""
+    if final == 0:
+        raise MeasureError("final value is zero")
+    outside = (np.abs(x - final) > share * abs(final)) & (t >= t_start)
+    if not np.any(outside):
+        return t_start
+    return float(t[outside][-1])
+
+
+def crossing(t, x, level, rising=True, after=None):
+    """First time x crosses level in the given direction, after a time if one is given."""
+    if after is not None:
+        keep = t >= after
+        t, x = t[keep], x[keep]
+        if len(t) < 2:
+            raise MeasureError("no record after the given time")
     above = x >= level
     if rising:
         edges = np.nonzero(~above[:-1] & above[1:])[0]
@@ -209,6 +224,31 @@ def figure(name, value):
     if not math.isfinite(value):
         raise MeasureError(f"{name} is not finite")
     print(f"{name} = {value:.6g}")
+
+
+STARTUP_DOWN = 12e-6      # en falls, tdown of the startup deck
+STARTUP_UP = 14e-6        # en rises again, tup of the startup deck
+
+
+def startup(folder):
+    data = load(os.path.join(folder, "startup.txt"))
+    t, current = column(data, "time"), column(data, "iref")
+    # a reference that never starts reads its stuck current here, which the row's limit fails
+    before = float(np.interp(STARTUP_DOWN - 50e-9, t, current))
+    final = float(current[-1])
+    t_en = crossing(t, column(data, "en"), column(data, "vdd")[-1] / 2, after=STARTUP_UP - 100e-9)
+    figure("iref_ua", min(before, final) * 1e6)
+    if final < 5e-6:
+        # no start after release: it has not settled anywhere in the record
+        settled = float(t[-1])
+    else:
+        settled = last_outside_share(t, current, final, 0.05, t_en)
+    figure("settle_ns", (settled - t_en) * 1e9)
+    ends = {name: float(column(data, name)[-1]) for name in ("vcm", "vbn", "vcn", "vbp", "vcp")}
+    figure("vcm_v", ends["vcm"])
+    figure("vbn_v", ends["vbn"])
+    figure("vcn_vbn_v", ends["vcn"] - ends["vbn"])
+    figure("vbp_vcp_v", ends["vbp"] - ends["vcp"])
 
 
 def chain(folder):
@@ -357,7 +397,7 @@ def noise(folder):
     figure("full_scale_ma", full * 1e3)
 
 
-BENCHES = {function.__name__: function for function in (chain, eta, power, wake, gain, im3, offset, pole, stab, noise)}
+BENCHES = {function.__name__: function for function in (startup, chain, eta, power, wake, gain, im3, offset, pole, stab, noise)}
 
 
 def main(argv):

@@ -282,3 +282,34 @@ def test_case_file_reads():
     settled = measure.last_outside(t, data["iout"], data["iout"][-1], 0.5, t_en)
     # written with a 100 ns time constant from en at 100 ns, 0.5 dB band
     assert (settled - t_en) * 1e9 == pytest.approx(100 * math.log(1 / (1 - 10 ** (-0.5 / 20))), rel=0.01)
+
+
+# start-up
+
+def startup_record(folder, before_ua, final_ua, tau):
+    t = np.linspace(0, 15e-6, 30001)
+    en = np.where((t < 12e-6) | (t >= 14e-6), 1.2, 0.0)
+    current = np.where(t < 12e-6, before_ua * 1e-6, 0.0)
+    rising = t >= 14e-6
+    current[rising] = final_ua * 1e-6 * (1 - np.exp(-(t[rising] - 14e-6) / tau))
+    lines = {name: np.full_like(t, value) for name, value in
+             (("vcm", 0.35), ("vbn", 0.49), ("vcn", 0.74), ("vbp", 0.54), ("vcp", 0.27))}
+    write(folder / "startup.txt", time=t, iref=current, en=en, vdd=np.full_like(t, 1.2), **lines)
+
+
+@pytest.mark.parametrize("before, final", [(19.0, 20.0), (20.0, 19.0)])
+def test_startup_lower_reference(tmp_path, before, final):
+    startup_record(tmp_path, before, final, 50e-9)
+    figures = run_bench("startup", tmp_path)
+    assert figures["iref_ua"] == pytest.approx(19.0, rel=1e-3)
+    # 5% band around the final value of an exponential start
+    assert figures["settle_ns"] == pytest.approx(50 * math.log(20), rel=0.02)
+    assert figures["vcn_vbn_v"] == pytest.approx(0.25)
+    assert figures["vbp_vcp_v"] == pytest.approx(0.27)
+
+
+def test_startup_stuck_reference_reads_low(tmp_path):
+    startup_record(tmp_path, 0.0005, 0.0005, 50e-9)
+    figures = run_bench("startup", tmp_path)
+    assert figures["iref_ua"] < 5
+    assert figures["settle_ns"] > 900

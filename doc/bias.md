@@ -26,10 +26,10 @@ Figures are from `signoff sim signoff/txmod.toml startup` on the schematic, with
 | slowest line (vcp) settling, ns | 154 | 212 | 204 | 106 | 139 | 300 |
 | supply current, uA | 94.3 | 70.8 | 93.8 | 97.8 | 131.5 | at most 100 at tt |
 
-Here the line settling time is taken from en crossing vdd/2 until the line stays within 5% of its swing from the power-down level. vbn, vbp and vcm settle in 36 to 103 ns and vcn in 56 to 149 ns.
+The line settling times were read from record lines of an earlier version of the startup deck, from en crossing vdd/2 until the line stays within 5% of its swing from the power-down level. vbn, vbp and vcm settle in 36 to 103 ns and vcn in 56 to 149 ns.
 
 ## Startup bench
 
-benches/startup.sp ramps vdd from 0 in 10 us with en following it. en then goes low for 2 us and high again, through 1 kOhm with 100 ps edges. The reference is read on a bench copy of Xn1 whose drain is held at vdd/2. iref_ua is the lower of the values before power-down and at the end. If the reference never reaches 5 uA after either start, the measures ton_ramp and ton_en fail and the run is void. The bench also puts a 20 uA step on vcm for 400 ns before power-down and echoes the result, together with the supply current and the line settling times, as `record:` lines.
+benches/startup.sp ramps vdd from 0 in 10 us with en following it. en then goes low for 2 us and high again, through 1 kOhm with 100 ps edges. The reference is read on a bench copy of Xn1 whose drain is held at vdd/2. The deck writes its vectors and `benches/measure.py startup` takes iref_ua as the lower of the values 50 ns before power-down and at the end, and settle_ns from en crossing vdd/2 to the last exit of the reference from 5% of its final value. A reference that never starts reads its stuck current in iref_ua, and settle_ns then runs to the end of the record. The deck also puts a 20 uA step on vcm for 400 ns before power-down and echoes the result, with the supply current, as `record:` lines.
 
-tests/faults/bias_startup_slip.patch moves the drain of Xkick from vbp to vbn. The reference then stays at 0.5 nA after both starts and the run is void, while the clean schematic passes.
+tests/faults/bias_startup_slip.patch moves the drain of Xkick from vbp to vbn. The reference then stays at 0.5 nA after both starts, so iref_ua reads 0.0005 uA and the startup_current row fails, while the clean schematic passes.

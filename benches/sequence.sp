@@ -71,30 +71,24 @@ tran 1n 3u
 let half = mean(v(vdd)) / 2
 
 * release
-let en_to_bias = 0
-meas tran en_to_bias trig v(en) val=$&half rise=1 targ v(bias_en) val=$&half rise=1
-let en_to_cmfb = 0
-meas tran en_to_cmfb trig v(en) val=$&half rise=1 targ v(cmfb_en) val=$&half rise=1
-let en_to_lo = 0
-meas tran en_to_lo trig v(en) val=$&half rise=1 targ v(lo_en) val=$&half rise=1
-let en_to_ready = 0
-meas tran en_to_ready trig v(en) val=$&half rise=1 targ v(ready) val=$&half rise=1
+* The measures print to /dev/null, so only the figures below carry names. A measure that
+* fails leaves its vector undefined, and the figure that uses it then voids the run.
+meas tran en_to_bias trig v(en) val=$&half rise=1 targ v(bias_en) val=$&half rise=1 > /dev/null
+meas tran en_to_cmfb trig v(en) val=$&half rise=1 targ v(cmfb_en) val=$&half rise=1 > /dev/null
+meas tran en_to_lo trig v(en) val=$&half rise=1 targ v(lo_en) val=$&half rise=1 > /dev/null
+meas tran en_to_ready trig v(en) val=$&half rise=1 targ v(ready) val=$&half rise=1 > /dev/null
 
 * gain lines
 let th_sum = 0 * v(th0)
 foreach line 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
   let th_sum = th_sum + (v(th$line) gt half)
 end
-let th_high = 0
-meas tran th_high find th_sum at=2u
+meas tran th_high find th_sum at=2u > /dev/null
 
 * drop
-let en_to_lo_drop = 0
-meas tran en_to_lo_drop trig v(en) val=$&half fall=1 targ v(lo_en) val=$&half fall=1
-let en_to_cmfb_drop = 0
-meas tran en_to_cmfb_drop trig v(en) val=$&half fall=1 targ v(cmfb_en) val=$&half fall=1
-let en_to_bias_drop = 0
-meas tran en_to_bias_drop trig v(en) val=$&half fall=1 targ v(bias_en) val=$&half fall=1
+meas tran en_to_lo_drop trig v(en) val=$&half fall=1 targ v(lo_en) val=$&half fall=1 > /dev/null
+meas tran en_to_cmfb_drop trig v(en) val=$&half fall=1 targ v(cmfb_en) val=$&half fall=1 > /dev/null
+meas tran en_to_bias_drop trig v(en) val=$&half fall=1 targ v(bias_en) val=$&half fall=1 > /dev/null
 
 let t_bias_ns = en_to_bias * 1e9
 let t_cmfb_ns = en_to_cmfb * 1e9
@@ -110,6 +104,7 @@ echo "t_ready_ns = $&t_ready_ns"
 echo "t_drop_lo_ns = $&t_drop_lo_ns"
 echo "t_drop_cmfb_ns = $&t_drop_cmfb_ns"
 echo "t_drop_bias_ns = $&t_drop_bias_ns"
+echo "th_high = $&th_high"
 .endc
 
 .end

@@ -2,8 +2,8 @@
 .subckt tx_bias vdd vss en vbn vbp vcn vcp vcm
 
 * enable inverter
-Xinv_p enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ logic only
-Xinv_n enb en vss vss sg13_lv_nmos w=0.3u l=0.13u  $ logic only
+Xinv_p enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ near minimum, drives only the clamp gates
+Xinv_n enb en vss vss sg13_lv_nmos w=0.3u l=0.13u  $ near minimum, drives only the clamp gates
 
 * beta multiplier
 Xn1 vbn vbn vss vss sg13_lv_nmos w=2u l=1u  $ vbn line, 10 uA/um
@@ -21,11 +21,11 @@ Xsu_off su enb vss vss sg13_lv_nmos w=0.3u l=0.13u  $ holds kick off when disabl
 Xkick vbp su vss vss sg13_lv_nmos w=1u l=0.5u  $ pulls vbp down out of the zero state
 
 * power-down clamps
-Xpd_bn vbn enb vss vss sg13_lv_nmos w=1u l=0.13u  $ clamp only
-Xpd_bp vbp en vdd vdd sg13_lv_pmos w=2u l=0.13u  $ clamp only
-Xpd_cn vcn enb vss vss sg13_lv_nmos w=1u l=0.13u  $ clamp only
-Xpd_cp vcp en vdd vdd sg13_lv_pmos w=2u l=0.13u  $ clamp only
-Xpd_cm vcm enb vss vss sg13_lv_nmos w=1u l=0.13u  $ clamp only
+Xpd_bn vbn enb vss vss sg13_lv_nmos w=1u l=0.13u  $ short clamp, holds vbn at vss in power-down, idle otherwise
+Xpd_bp vbp en vdd vdd sg13_lv_pmos w=2u l=0.13u  $ short clamp, holds vbp at vdd in power-down
+Xpd_cn vcn enb vss vss sg13_lv_nmos w=1u l=0.13u  $ short clamp, holds vcn at vss in power-down
+Xpd_cp vcp en vdd vdd sg13_lv_pmos w=2u l=0.13u  $ short clamp, holds vcp at vdd in power-down
+Xpd_cm vcm enb vss vss sg13_lv_nmos w=1u l=0.13u  $ short clamp, holds vcm at vss in power-down
 
 * vcn, Vgs multiplier
 Xcn_src vcn vbp vdd vdd sg13_lv_pmos w=1.75u l=1u  $ 7 uA, slews the vcn load

@@ -62,6 +62,8 @@ estimate from .noise of the baseband path, because ngspice has no periodic noise
 
 ## Typical operating point at tt
 
+Read from a .op of the static bench fixture (benches/tb_static.sp) at tt on the schematic, and from the startup and gain benches of `make typical`.
+
 | Item | Value |
 |---|---|
 | Reference current | 20 uA |

@@ -2,7 +2,7 @@
 
 ## Quad
 
-The quad (`cells/tx_quad.spice`) is four sg13_lv_nmos switches of w=100u l=0.13u ng=20. Each pair takes the current of one copy device (mp or mn) and steers it to rfp or rfn. With lop high, mp goes to rfp and mn to rfn. We sized the switches so that a 100 um device carries 2.5 mA at Vgs of about 0.71 V at ss, -20 C, 1.14 V, which puts the source at 0.43 V (0.39 V at the 4 mA peak). Even finger counts keep the drain on the inner diffusions. The LO lines and the outputs carry a 20 fF cparasitic wire load each.
+The quad (`cells/tx_quad.spice`) is four sg13_lv_nmos switches of w=100u l=0.13u ng=20. Each pair takes the current of one copy device (mp or mn) and steers it to rfp or rfn. With lop high, mp goes to rfp and mn to rfn. We sized the switches so that a 100 um device carries 2.5 mA at Vgs of about 0.71 V at ss, -20 C, 1.14 V, which puts the source at 0.43 V (0.39 V at the 4 mA peak), in a .op of the switch alone run in ngspice outside signoff. The copies now run at 2.0 mA each, which leaves more room. Even finger counts keep the drain on the inner diffusions. The LO lines and the outputs carry a 20 fF cparasitic wire load each.
 
 | Port | Meaning |
 |------|---------|
@@ -21,12 +21,12 @@ pull-up on its clock input, and a small 8 um PMOS on lo_en that holds the output
 parked. Quad static (lop high, lon low) is clk_in held high and clk_inb held low.
 
 An earlier chain of inverters at fanout 2 lost its swing at ss_cold (see
-`doc/failures/quad_lo_driver.md`). With one stage the gates swing from about -0.1 V to 1.27 V at
+`doc/failures/quad_lo_driver.md`). In a copy of the eta bench with the gates probed (signoff sim, schematic), the gates swing from about -0.1 V to 1.27 V at
 tt and to 1.29 V at ss_cold, because the bench source drives the stage directly.
 
 ## Tank (bench only)
 
-`benches/tb_tank.sp` holds two uncoupled 0.45 nH coils from vdd, 250 Ohm and 0.862 pF across the two sides. The capacitor is 0.93 pF less 68 fF, which is half of the 136 fF that an .ac of the static quad shows on each drain at tt (wire load included). Zero-volt meters sit between the tank and each drain. A positive reading is current flowing from the tank into the quad drain. One level up they are read as `i(v.xtank.vrfp)` and `i(v.xtank.vrfn)` for an instance named xtank, which eta.sp uses.
+`benches/tb_tank.sp` holds two uncoupled 0.45 nH coils from vdd, 250 Ohm and 0.862 pF across the two sides. The capacitor is 0.93 pF less 68 fF, which is half of the 136 fF that an .ac of the static quad (ngspice outside signoff, tt) shows on each drain, wire load included. Zero-volt meters sit between the tank and each drain. A positive reading is current flowing from the tank into the quad drain. One level up they are read as `i(v.xtank.vrfp)` and `i(v.xtank.vrfn)` for an instance named xtank, which eta.sp uses.
 
 ## eta bench
 

@@ -10,5 +10,5 @@ a settling drift of 0.2 dB in the chain bench at ss_hot and gain steps near 1 dB
 share their bias with vbp, and at release four times the gate charge landed on vbp and upset
 every other vbp copy. The loads now take their gate from a diode of their own (a tenth of a
 load, fed 40 uA from vbn), and run at 0.4 mA, which also lowers Gsh and improves IM3 at code 0.
-A quick run then read 2.56% of offset at tt, 456 ns of wake-up at tt and 535 ns at ss_hot, and
+A `signoff sim` of each bench on the schematic then read 2.56% of offset at tt, 456 ns of wake-up at tt and 535 ns at ss_hot, and
 -46.7 dBc of IM3 at ff_hot.

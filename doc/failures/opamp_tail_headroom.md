@@ -6,5 +6,6 @@ ss_cold. A tail that low also closes a positive common-mode loop: the outputs ri
 nodes follow, the tail current falls, and the sinks pull gp down, which raises the outputs more.
 
 The pair is now 200/0.5 um in 5 um fingers with its well on the tail. At 0.36 mA a side it needs
-0.50 V at tt and 0.56 V at ss_cold (ss, -20 C), which leaves the tail 0.40 V and 0.28 V. The gate
+0.50 V at tt and 0.56 V at ss_cold (ss, -20 C) in a .op of the device alone, run in ngspice
+outside signoff, which leaves the tail 0.40 V and 0.28 V. The gate
 area stays at 100 um2 a device.

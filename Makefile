@@ -41,8 +41,37 @@ test: deps rtl
 signoff: deps rtl
 	signoff run signoff/txmod.toml
 
+# benches with binding rows at the crossings, outside CI, into doc/crossings.md
+# CROSSING_BENCHES=pole runs a subset.
+.PHONY: crossings
+crossings: deps rtl
+	$(PYTHON) tools/crossings.py $(CROSSING_BENCHES)
+
 rl_array:
 	$(PYTHON) tools/gen_rl_array.py cells/tx_rl_array.spice
+
+# every layout script writes build/layout/CELL.gds with the kit's PCells
+# LAYOUTS=layout/tx_rl_array.py draws one.
+KLAYOUT ?= klayout
+PYTHON_EXE ?= python3
+LAYOUTS ?= $(wildcard layout/tx_*.py)
+
+.PHONY: layout layout_plots
+
+layout:
+	@test -n "$(LAYOUTS)" || { echo "no layout scripts in layout/"; exit 1; }
+	@mkdir -p build/layout
+	@for script in $(LAYOUTS); do \
+		echo "$$script"; \
+		KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $$script || exit 1; \
+	done
+
+# doc/plots/CELL.png of every layout, drawn by tools/plot_layout.py
+layout_plots:
+	@mkdir -p doc/plots
+	@for gds in build/layout/*.gds; do \
+		$(PYTHON_EXE) tools/plot_layout.py $$gds doc/plots/$$(basename $$gds .gds).png || exit 1; \
+	done
 
 clean:
 	rm -rf build

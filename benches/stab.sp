@@ -1,4 +1,7 @@
 stab: differential and common-mode loop gain by Tian probes, every code
+* tx_core_probed is tx_core with the opamp's inputs and cmc on pins of their own, written from it by
+* tools/gen_core_probed.py, and tests/test_core_probed.py fails as soon as the two differ.
+.include $ROOT/benches/tb_core_probed.sp
 .include $ROOT/benches/tb_lo_driver.sp
 .include $ROOT/benches/tb_tank.sp
 
@@ -14,14 +17,8 @@ Rclk vdd_lo clk_in 50
 Rclkb 0 clk_inb 50
 Rlo vdd_lo lo_en 1k
 
-* leaf blocks wired as in tx_core, with the probes between them
-Xbias vdd 0 bias_en vbn vbp vcn vcp vcm tx_bias
-Xfb bbp bbn sump sumn outp outn 0 tx_feedback
-Xamp vdd 0 inp inn gp gn outp outn cmci vbn vbp vcn vcp cmfb_en tx_opamp
-Xcmfb vdd 0 cmfb_en outp outn vcm cmc gp gn vbn tx_cmfb
-Xmir 0 gp gn outp outn mp mn tx_mirror
-Xrl outp outn 0 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30 tx_rl_array
-Xquad mp mn lop lon rfp rfn 0 tx_quad
+* core, with the probes between its opamp pins
+xcore vdd 0 bbp bbn lop lon rfp rfn bias_en cmfb_en th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30 sump inp sumn inn cmc cmci tx_core_probed
 Xlo vdd_lo 0 clk_in clk_inb lo_en lop lon tb_lo_driver
 Xtank vdd rfp rfn tb_tank
 
@@ -70,7 +67,7 @@ Vth28 th28 0 {code > 28 ? vdd : 0}
 Vth29 th29 0 {code > 29 ? vdd : 0}
 Vth30 th30 0 {code > 30 ? vdd : 0}
 
-.nodeset v(outp)=0.34 v(outn)=0.34 v(gp)=0.46 v(gn)=0.46 v(sump)=0.29 v(sumn)=0.29 v(cmc)=0.52 v(xamp.tail)=0.8
+.nodeset v(xcore.outp)=0.34 v(xcore.outn)=0.34 v(xcore.gp)=0.46 v(xcore.gn)=0.46 v(sump)=0.29 v(sumn)=0.29 v(cmc)=0.52 v(xcore.xamp.tail)=0.8
 
 .control
 save sump cmc vpp#branch vpc#branch

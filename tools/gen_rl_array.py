@@ -5,9 +5,9 @@ import math
 import sys
 
 # targets at tt
-RL_MAX = 1100.0          # ohm, code 31, places Gm near 4.1 mS at tt
-GSH = 265e-6             # S a side: Rf 50 uS, gds of M3 for most of the rest, PMOS load, CMFB sense
-RANGE_DB = 17.0         # dB, leaves room for Gsh to grow by a third before 15 dB
+G_SIDE_MAX = 7.43e-3     # S a side at code 31, places Gm near 4.1 mS at tt with K = 2 and Rf/Rin = 0.35
+GSH = 435e-6             # S a side at tt from the pole bench (Rf, gds of M3 for most of the rest, PMOS load, CMFB sense), 385 uS at ss_hot
+RANGE_DB = 17.5          # dB, at least 16 dB at every corner with Gsh moving over the corners
 CODES = 31
 
 # kit numbers
@@ -24,7 +24,7 @@ def rppd_length(ohms):
 
 
 def table():
-    total_max = 2.0 / RL_MAX + GSH
+    total_max = G_SIDE_MAX
     total_min = total_max / 10 ** (RANGE_DB / 20)
     ratio = (total_max / total_min) ** (1.0 / CODES)
     base = (total_min - GSH) / 2
@@ -53,13 +53,13 @@ def main(path):
         r_switch = SWITCH_SHARE * r
         half = (r - r_switch * 0.56) / 2   # switch at tt is about 0.56 of its ss_cold value
         w_switch = max(0.5, RON_UNIT_SS_COLD / r_switch)
+        # fingers of at most 5 um keep the junction capacitance that an open switch hangs on
+        # the outputs small, each a whole number of 10 nm for the PCell
+        fingers = max(1, math.ceil(w_switch / 5.0))
+        w_switch = fingers * math.ceil(w_switch / fingers / 0.01) * 0.01
         lines.append(f"XR{k}p outp a{k} vss rppd w={W_RES}u l={rppd_length(half):.3f}u   $ {half:.0f} ohm, segment {k} is {r:.0f} ohm")
         lines.append(f"XR{k}n b{k} outn vss rppd w={W_RES}u l={rppd_length(half):.3f}u   $ matches XR{k}p")
-        lines.append(f"XS{k} a{k} th{k} b{k} vss sg13_lv_nmos w={w_switch:.2f}u l=0.13u   $ {SWITCH_SHARE*100:.1f}% of the segment at ss_cold")
-    lines.append("")
-    lines.append("* wire loads, the bridge runs the length of the array")
-    lines.append("XWoutp outp vss cparasitic c=50f")
-    lines.append("XWoutn outn vss cparasitic c=50f")
+        lines.append(f"XS{k} a{k} th{k} b{k} vss sg13_lv_nmos w={w_switch:.2f}u l=0.13u ng={fingers}   $ {SWITCH_SHARE*100:.1f}% of the segment at ss_cold")
     lines.append(".ends tx_rl_array")
     with open(path, "w") as out:
         out.write("\n".join(lines) + "\n")

@@ -47,6 +47,30 @@ signoff: deps rtl
 crossings: deps rtl
 	$(PYTHON) tools/crossings.py $(CROSSING_BENCHES)
 
+# eta of the quad with ideal gate drive and added source capacitance, at tt, outside CI
+# ngspice runs here without signoff, so the start-up file below loads the kit's models itself.
+ETA_STUDY := build/eta_study
+ETA_OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
+
+.PHONY: eta_study
+eta_study: deps
+	@test -n "$(PDK_ROOT)" || { echo "eta_study: PDK_ROOT is not set"; exit 1; }
+	@rm -rf $(ETA_STUDY) && mkdir -p $(ETA_STUDY)
+	@printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' \
+		'setcs sourcepath = ( $$sourcepath $(CURDIR) $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models )' \
+		'osdi $(ETA_OSDI)/psp103.osdi' 'osdi $(ETA_OSDI)/psp103_nqs.osdi' \
+		'osdi $(ETA_OSDI)/r3_cmc.osdi' 'osdi $(ETA_OSDI)/mosvar.osdi' > $(ETA_STUDY)/.spiceinit
+	@cd $(ETA_STUDY) && ngspice -b $(CURDIR)/benches/eta_study.sp > run.log 2>&1 \
+		|| { echo "eta_study: ngspice failed, see $(ETA_STUDY)/run.log"; exit 1; }
+	@! grep -qi '^error' $(ETA_STUDY)/run.log || { echo "eta_study: errors in $(ETA_STUDY)/run.log"; exit 1; }
+	@test "$$(wc -l < $(ETA_STUDY)/studies.txt)" -eq 5 || { echo "eta_study: not every study ran"; exit 1; }
+	@printf '%-24s %8s %8s\n' study eta mp_v
+	@for study in $$(cat $(ETA_STUDY)/studies.txt); do \
+		SIGNOFF_DIR=$(ETA_STUDY)/$$study $(PYTHON) benches/measure.py eta > $(ETA_STUDY)/$$study.txt || exit 1; \
+		awk -v name=$$study '$$1 == "eta" {eta = $$3} $$1 == "mp_v" {mp = $$3} \
+			END {printf "%-24s %8s %8s\n", name, eta, mp}' $(ETA_STUDY)/$$study.txt; \
+	done
+
 rl_array:
 	$(PYTHON) tools/gen_rl_array.py cells/tx_rl_array.spice
 

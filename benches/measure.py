@@ -359,15 +359,27 @@ def offset(folder):
     figure("full_scale_ma", (positive - negative) / 2 * 1e3)
 
 
+def stopband_db(frequency, magnitude, at):
+    """How far the magnitude at one frequency lies below its first point, in dB."""
+    if not frequency[0] < at <= frequency[-1]:
+        raise MeasureError(f"{at:.3g} Hz lies outside the sweep")
+    level = 20 * np.log10(np.abs(magnitude))
+    value = np.interp(math.log10(at), np.log10(frequency), level)
+    return float(level[0] - value)
+
+
 def pole(folder):
     found = {}
     for code in (31, 0):
         data = load(os.path.join(folder, f"pole_code{code}.txt"))
         magnitude = np.hypot(column(data, "ire"), column(data, "iim"))
         found[code] = corner_frequency(column(data, "frequency"), magnitude) / 1e6
-    figure("f3db_mhz", found[31])
+        if code == 0:
+            stop = stopband_db(column(data, "frequency"), magnitude, 100e6)
+    figure("f3db_mhz", max(found.values(), key=lambda value: abs(value - 10)))
+    figure("f3db_code31_mhz", found[31])
     figure("f3db_code0_mhz", found[0])
-    figure("f3db_far_mhz", max(found.values(), key=lambda value: abs(value - 10)))
+    figure("stop0_db", stop)
 
 
 def stab(folder):

@@ -51,7 +51,7 @@ op
 let supply = v(vdd)
 set supply = $&supply
 setplot const
-let gsh = 435u
+let gsh = 488u
 let gside = vector(32)
 
 * conductance at every code

@@ -10,7 +10,7 @@
 * per instance and at l 0.5 um that error would dominate the input offset.
 XMTs tb vbn vss vss sg13_lv_nmos w=2u l=1u               $ 20 uA, one vbn reference finger
 XMTd tb tb vdd vdd sg13_lv_pmos w=25u l=1u ng=5          $ diode at 0.8 uA/um
-XMT tail tb vdd vdd sg13_lv_pmos w=1500u l=1u ng=300     $ 1.2 mA, 300 fingers of XMTd's 5 um
+XMT tail tb vdd vdd sg13_lv_pmos w=1200u l=1u ng=240     $ 0.96 mA, 240 fingers of XMTd's 5 um
 XM1a f1 inp tail tail sg13_lv_pmos w=50u l=0.5u ng=10     $ a quarter of the inp side, 100 um2 in all
 XM1b f1 inp tail tail sg13_lv_pmos w=50u l=0.5u ng=10     $ as XM1a
 XM1c f1 inp tail tail sg13_lv_pmos w=50u l=0.5u ng=10     $ as XM1a
@@ -22,22 +22,22 @@ XM2d f2 inn tail tail sg13_lv_pmos w=50u l=0.5u ng=10     $ matches XM1a
 
 * folding sinks and cascodes
 * Each sink is two parts, and both references are cascoded like the sinks, so their ratios hold
-* with this kit's low output resistance. The tracking part copies a tenth-size replica of the tail and pair, so
+* with this kit's low output resistance. The tracking part copies a twentieth-size replica of the tail and pair, so
 * it always takes exactly the pair's current, whatever the input common mode does to the tail.
 * The fixed part takes the branch current that the top sources deliver. A pair starved by a high
 * common mode then no longer pulls gp/gn down, which removes the stuck state with the outputs at
 * vdd, and the tail's output conductance no longer closes a common-mode loop of its own.
 * vcl holds the folding nodes near 0.25 V, so the sinks stay out of triode and the cascodes'
 * threshold mismatch does not reach the output.
-XMTr rtail tb vdd vdd sg13_lv_pmos w=150u l=1u ng=30       $ tail replica, a tenth of XMT
-XMA1 ntr inp rtail rtail sg13_lv_pmos w=20u l=0.5u ng=4     $ a tenth of the inp side, same density as the pair
-XMA2 ntr inn rtail rtail sg13_lv_pmos w=20u l=0.5u ng=4     $ a tenth of the inn side
-XMAc ntr vcl xa vss sg13_lv_nmos w=40u l=0.5u ng=4         $ cascode at XMC1's density, holds XMAd at the sinks' drain voltage
-XMAd xa ntr vss vss sg13_lv_nmos w=60u l=2u ng=6           $ a fifth of a tracking sink, 120 uA
+XMTr rtail tb vdd vdd sg13_lv_pmos w=60u l=1u ng=12        $ tail replica, a twentieth of XMT
+XMA1 ntr inp rtail rtail sg13_lv_pmos w=10u l=0.5u ng=2     $ a twentieth of the inp side, same density as the pair, small to keep the summing node light
+XMA2 ntr inn rtail rtail sg13_lv_pmos w=10u l=0.5u ng=2     $ a twentieth of the inn side
+XMAc ntr vcl xa vss sg13_lv_nmos w=15u l=0.5u ng=2         $ cascode at XMC1's density, holds XMAd at the sinks' drain voltage
+XMAd xa ntr vss vss sg13_lv_nmos w=30u l=2u ng=3           $ a tenth of a tracking sink, 48 uA
 XMR1 nref vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=2         $ 40 uA, two fingers of the vbp reference
 XMRc nref vcl xr vss sg13_lv_nmos w=12u l=0.5u             $ cascode, as XMAc
 XMR2 xr nref vss vss sg13_lv_nmos w=30u l=2u ng=3          $ a fifth of a fixed sink, 40 uA
-XMS1 f1 ntr vss vss sg13_lv_nmos w=300u l=2u ng=30         $ tracking part, 0.6 mA, 600 um2 for matching
+XMS1 f1 ntr vss vss sg13_lv_nmos w=300u l=2u ng=30         $ tracking part, 0.48 mA, 600 um2 for matching
 XMS2 f2 ntr vss vss sg13_lv_nmos w=300u l=2u ng=30         $ matches XMS1
 XMF1 f1 nref vss vss sg13_lv_nmos w=150u l=2u ng=15        $ fixed part, 0.2 mA, 300 um2
 XMF2 f2 nref vss vss sg13_lv_nmos w=150u l=2u ng=15        $ matches XMF1
@@ -49,8 +49,8 @@ XMC2 gp vcl f2 vss sg13_lv_nmos w=60u l=0.5u ng=6          $ matches XMC1
 * top current sources, fixed part and common-mode part
 XMP1 t1 vbp vdd vdd sg13_lv_pmos w=25u l=1u ng=5         $ 0.1 mA fixed, 5 um fingers as on vbp
 XMP2 t2 vbp vdd vdd sg13_lv_pmos w=25u l=1u ng=5         $ matches XMP1
-XMQ1 t1 cmc vdd vdd sg13_lv_pmos w=25u l=1u ng=5         $ 0.1 mA steered, sized from a .op so the CMFB sits near balance
-XMQ2 t2 cmc vdd vdd sg13_lv_pmos w=25u l=1u ng=5         $ matches XMQ1
+XMQ1 t1 cmc vdd vdd sg13_lv_pmos w=24u l=1u ng=5         $ 0.1 mA steered, sized from a .op so the CMFB sits near balance
+XMQ2 t2 cmc vdd vdd sg13_lv_pmos w=24u l=1u ng=5         $ matches XMQ1
 XMK1 gn vcp t1 vdd sg13_lv_pmos w=150u l=0.5u ng=15      $ cascode, 0.19 mA, wide so the top sources keep 0.35 V at ff_hot
 XMK2 gp vcp t2 vdd sg13_lv_pmos w=150u l=0.5u ng=15      $ matches XMK1
 
@@ -81,17 +81,12 @@ XMLC2 outn vcp u2 vdd sg13_lv_pmos w=300u l=0.5u ng=25   $ matches XMLC1
 * its source, which keeps its Vsg near 0.58 V at ss_cold.
 XMOb ob vbn vss vss sg13_lv_nmos w=2u l=1u               $ 20 uA into the follower bias diode
 XMOd ob ob vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4         $ low-density diode, leaves the source near 0.1 V of Vdsat
-XMOs1 fo1 ob vdd vdd sg13_lv_pmos w=450u l=0.5u ng=90    $ 0.45 mA follower source, 22 diodes
-XMOs2 fo2 ob vdd vdd sg13_lv_pmos w=450u l=0.5u ng=90    $ matches XMOs1
-XMO1 vss outp fo1 fo1 sg13_lv_pmos w=240u l=0.2u ng=24   $ follower, gm about 7 mS, above the first stage's at every corner
-XMO2 vss outn fo2 fo2 sg13_lv_pmos w=240u l=0.2u ng=24   $ matches XMO1
+XMOs1 fo1 ob vdd vdd sg13_lv_pmos w=350u l=0.5u ng=70    $ 0.35 mA follower source, 17.5 diodes
+XMOs2 fo2 ob vdd vdd sg13_lv_pmos w=350u l=0.5u ng=70    $ matches XMOs1
+XMO1 vss outp fo1 fo1 sg13_lv_pmos w=200u l=0.2u ng=20   $ follower, gm about 6 mS, above the first stage's at every corner
+XMO2 vss outn fo2 fo2 sg13_lv_pmos w=200u l=0.2u ng=20   $ matches XMO1
 XRz1 fo1 z1 vss rppd w=2u l=1.41u                         $ 200 Ohm, with 1/gm of the follower keeps the high-frequency gain of code 0 below one
 XRz2 fo2 z2 vss rppd w=2u l=1.41u                         $ matches XRz1
 XCc1 z1 gp cap_cmim w=51.64u l=51.64u                    $ 4 pF Miller capacitor, sets the common-mode loop's margin
 XCc2 z2 gn cap_cmim w=51.64u l=51.64u                    $ matches XCc1
-
-* wire loads
-XWgp gp vss cparasitic c=30f
-XWgn gn vss cparasitic c=30f
-XWcmc cmc vss cparasitic c=20f
 .ends tx_opamp

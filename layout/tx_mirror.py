@@ -5,9 +5,9 @@ import pya
 
 CELL = "tx_mirror"
 
-UNIT_W = 200.0
+UNIT_W = 300.0
 UNIT_L = 1.3
-UNIT_NG = 20
+UNIT_NG = 30
 DUMMY_NG = 2
 
 # Each unit is drawn as two halves. In the lower row M3 and M5 share their centroid, and so do

@@ -170,6 +170,49 @@ def test_corner_missing():
         measure.corner_frequency(f, np.ones_like(f))
 
 
+def write_pole(folder, code, frequency, response):
+    write(folder / f"pole_code{code}.txt", frequency=frequency, ire=response.real, iim=response.imag)
+
+
+def test_pole_takes_the_code_furthest_from_10mhz(tmp_path):
+    f = np.logspace(5, 9, 401)
+    # code 31 at 8 MHz is 2 MHz off, code 0 at 12.5 MHz is 2.5 MHz off
+    write_pole(tmp_path, 31, f, 2e-3 / (1 + 1j * f / 8e6))
+    write_pole(tmp_path, 0, f, 0.3e-3 / (1 + 1j * f / 12.5e6))
+    figures = run_bench("pole", tmp_path)
+    assert figures["f3db_mhz"] == pytest.approx(12.5, rel=0.01)
+    assert figures["f3db_code31_mhz"] == pytest.approx(8.0, rel=0.01)
+    # the other order picks the other code
+    write_pole(tmp_path, 31, f, 2e-3 / (1 + 1j * f / 12.5e6))
+    write_pole(tmp_path, 0, f, 0.3e-3 / (1 + 1j * f / 8e6))
+    figures = run_bench("pole", tmp_path)
+    assert figures["f3db_mhz"] == pytest.approx(12.5, rel=0.01)
+    assert figures["f3db_code0_mhz"] == pytest.approx(8.0, rel=0.01)
+
+
+def test_pole_stopband_of_code0(tmp_path):
+    f = np.logspace(5, 9, 401)
+    write_pole(tmp_path, 31, f, 2e-3 / (1 + 1j * f / 10e6))
+    # a single pole at 10 MHz is 20.04 dB down at 100 MHz, and a flat part of 0.5 stops it at 6 dB
+    write_pole(tmp_path, 0, f, 0.3e-3 / (1 + 1j * f / 10e6))
+    assert run_bench("pole", tmp_path)["stop0_db"] == pytest.approx(20.04, abs=0.05)
+    write_pole(tmp_path, 0, f, 0.3e-3 * (1 + 0.5j * f / 10e6) / (1 + 1j * f / 10e6))
+    assert run_bench("pole", tmp_path)["stop0_db"] == pytest.approx(5.98, abs=0.1)
+
+
+def test_pole_stopband_outside_sweep():
+    f = np.logspace(5, 7.5, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.stopband_db(f, 1 / (1 + 1j * f / 10e6), 100e6)
+
+
+def test_pole_missing_code(tmp_path):
+    f = np.logspace(5, 9, 401)
+    write_pole(tmp_path, 31, f, 2e-3 / (1 + 1j * f / 10e6))
+    with pytest.raises(measure.MeasureError):
+        measure.pole(str(tmp_path))
+
+
 # loop gain and phase margin
 
 def tian_runs(gain, r_out, z_in):

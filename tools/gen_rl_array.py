@@ -5,9 +5,9 @@ import math
 import sys
 
 # targets at tt
-G_SIDE_MAX = 7.43e-3     # S a side at code 31, places Gm near 4.1 mS at tt with K = 2 and Rf/Rin = 0.35
-GSH = 435e-6             # S a side at tt from the pole bench (Rf, gds of M3 for most of the rest, PMOS load, CMFB sense), 385 uS at ss_hot
-RANGE_DB = 17.5          # dB, at least 16 dB at every corner with Gsh moving over the corners
+G_SIDE_MAX = 7.10e-3     # S a side at code 31, places the chain's Gm near 4.05 mS at tt with K = 2 and Rf/Rin = 0.35
+GSH = 488e-6             # S a side at tt from the pole bench (Rf, gds of M3 for most of the rest, PMOS load, CMFB sense), 427 uS at ss_hot
+RANGE_DB = 16.7          # dB, at least 16 dB at every corner with Gsh moving over the corners
 CODES = 31
 
 # kit numbers

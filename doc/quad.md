@@ -31,12 +31,18 @@ tt and to 1.29 V at ss_cold, because the bench source drives the stage directly.
 ## eta bench
 
 `benches/eta.sp` feeds the quad from two w=300u l=1.3u copies, each gate driven through 1 kOhm.
-A secant search on the operating point (8 steps) sets the gates for 3.98 mA and 1.02 mA. The deck
-runs 30 ns of LO for that case and for the swapped case and writes the vectors, and
-`benches/measure.py eta` takes the 5.5 GHz phasor of the tank's differential voltage over 20 to
-30 ns and over 10 to 20 ns (55 periods each). eta is the magnitude of the difference of the two
-phasors over 250 Ohm, divided by (4/pi) times half the difference of the mean copy currents. The
-bench prints `eta`, `mp_v` (the lower of the two mean source voltages) and `drift_db`.
+A secant search on the operating point (8 steps, quad static) sets the gates for 3.98 mA and
+1.02 mA. The deck runs 30 ns of LO for that case and for the swapped case and writes the vectors,
+and `benches/measure.py eta` takes the 5.5 GHz phasor of the tank's differential voltage over 20 to
+30 ns and over 10 to 20 ns (55 periods each).
+
+eta is the magnitude of the difference of the two phasors over 250 Ohm, divided by (4/pi) times
+half the difference of the two cases' mean of i(vmp) - i(vmn) over the same window. The current
+into the 250 Ohm, taken from the tank voltage, is also what the chain bench calls conversion Gm. A
+DC current I_mp - I_mn commutated by a square wave into a tank that is resistive at 5.5 GHz gives
+(4/pi)(I_mp - I_mn)/2 in each case, so ideal commutation reads exactly 1. Note that the currents
+are the means while the LO runs, not the values that the search set. The bench prints `eta`,
+`mp_v` (the lower of the two mean source voltages) and `drift_db`.
 
 | Corner | eta | mp_v (V) |
 |--------|-----|----------|
@@ -44,9 +50,118 @@ bench prints `eta`, `mp_v` (the lower of the two mean source voltages) and `drif
 | ss_cold | 1.31 | 0.294 |
 
 Figures from `signoff sim signoff/txmod.toml eta --corner tt` and `--corner ss_cold` on the
-schematic with the NAND driver. eta above 1 is not a commutation efficiency in the usual sense,
-and we have not isolated its cause. The source nodes mp and mn swing by about 0.3 V peak to peak
-at tt as the LO switches, and a likely cause is that the copies' output conductance turns this
-ripple into a current that depends on the copy current and that the quad mixes to the
-fundamental. We read eta here only
-to place RL(31), which the chain bench sets directly.
+schematic with the NAND driver.
+
+### Why eta reads above 1
+
+The excess comes from the capacitance on the source nodes mp and mn acting together with the slow
+gate edges of the bench LO driver. The NAND stage turns the source's 15 ps edges into 35 to 50 ps
+(10 to 90%) with rounded corners, and lop and lon cross at 0.56 V, a little below mid-swing. While
+both switches of a pair are only partly on, the source node falls and its capacitance supplies part
+of the copy current. At tt the node swings by 0.31 V peak to peak on the 3.98 mA side and by 0.17 V
+on the 1.02 mA side. The switch that has just turned on returns that charge as the node recovers
+over the next 40 ps or so. Some of the commutated current is thereby moved from the LO crossing to
+just after it, which raises its fundamental above that of a square wave with the same mean. The dip
+is deeper on the node that carries more current, so the two nodes do not cancel, and the added
+part grows with I_mp - I_mn and survives the difference of the two cases.
+
+The runs below each change one thing in a copy of `benches/eta.sp`, run in ngspice outside signoff
+at tt. Ideal gate drive is a pulse source on each of lop and lon in place of the NAND stage, 0 V to
+vdd_lo with linear edges and the crossing at mid-swing. Ideal copies are DC current sources in place
+of xm5 and xm6.
+
+| Change | Gate edge, 10 to 90% | eta |
+|---|---|---|
+| none | 35 to 50 ps | 1.222 |
+| ideal gate drive, 5 ps edges | 4 ps | 1.005 |
+| ideal gate drive, 15 ps edges | 12 ps | 1.050 |
+| ideal gate drive, 30 ps edges | 24 ps | 1.141 |
+| ideal gate drive, 45 ps edges | 36 ps | 1.218 |
+| ideal gate drive, 15 ps edges, both gates low for 10 ps at each crossing | 12 ps | 1.136 |
+| ideal gate drive, 15 ps edges, both gates high for 10 ps at each crossing | 12 ps | 1.013 |
+| 200 fF more on mp and on mn | 35 to 50 ps | 1.288 |
+| 400 fF more on mp and on mn | 35 to 50 ps | 1.312 |
+| ideal copies | 35 to 50 ps | 1.056 |
+| ideal copies, 100, 200, 400 and 800 fF on mp and on mn | 35 to 50 ps | 1.176, 1.248, 1.301, 1.327 |
+| ideal copies, 400 fF, ideal gate drive with 5 ps edges | 4 ps | 1.008 |
+| ideal copies, ideal gate drive with 45 ps edges | 36 ps | 1.026 |
+| ideal copies, 400 fF, ideal gate drive with 45 ps edges | 36 ps | 1.286 |
+
+Capacitance does nothing with fast edges, and slow edges do little without capacitance. The ideal
+drive with the NAND's levels (-0.11 V to 1.27 V) reads 1.054 against 1.050, so the swing plays no
+part. The copy device acts much like 200 fF with its output resistance: ideal copies with 200 fF
+and 1.26 kOhm (1/gds of xm5 at 3.2 mA) read 1.224. The output conductance on its own lowers eta a
+little (1.038 with 1.26 kOhm alone, against 1.056), so the source ripple that it turns into current
+is not the cause. At ss_cold the pattern is the same: the bench reads 1.306, ideal gate drive with
+5 ps edges 1.008, and ideal copies 1.074.
+
+`make eta_study` repeats the key rows at tt with `benches/eta_study.sp`, which switches the gates
+between the NAND stage and an ideal source and adds capacitance on mp and mn. It takes about
+2 minutes on one core, prints the table below from `benches/measure.py eta` and fails if a run
+fails.
+
+| Study | eta | mp_v (V) |
+|---|---|---|
+| bench | 1.222 | 0.401 |
+| source_200f | 1.287 | 0.422 |
+| ideal_5ps | 1.005 | 0.489 |
+| ideal_5ps_source_200f | 1.007 | 0.490 |
+| ideal_45ps | 1.217 | 0.386 |
+
+### What the bench and the measurement add
+
+These checks move eta by less than 1%.
+
+- With the quad replaced by four ideal switches, 136 fF on each drain, ideal copies and 15 ps gate
+  edges, eta reads 0.9996. The formula and the tank tuning give 1 for a square wave.
+- Zero-volt meters on the switch sources in a copy of the quad give the commutated current before
+  the drains. Its fundamental gives 1.227 at tt against 1.222 from the tank voltage. Everything on
+  the drain side (LO feedthrough through the gate-drain capacitance, drain capacitance, tank tuning
+  and loading) moves eta by -0.4%.
+- An .ac of the tank with the static quad (lop at vdd_lo, lon at 0, copies at 3.98 mA and 1.02 mA)
+  gives 242.7 Ohm at -0.7 degrees at 5.5 GHz, with resonance at 5.496 GHz. With both gates high it
+  gives 202 Ohm. The quad only loads the tank, which makes eta read low, never high.
+- A 60 ns run measured over 50 to 60 ns reads 1.222, as does a run with a 0.25 ps step. The two
+  windows of the bench differ by 0.0007 dB. The third harmonic of the tank voltage is 41 dB down
+  and does not enter a phasor taken over whole periods.
+- The tank's common mode is undamped. The two uncoupled 0.45 nH coils ring with the drain
+  capacitance near 20 GHz, and at tt the drains' common mode swings by 0.67 V peak to peak, mostly
+  at 4 f_LO. Splitting the 250 Ohm into two halves with the midpoint on vdd damps it to 0.25 V and
+  leaves the differential load as it was. eta then reads 1.214.
+
+### eta in the model
+
+eta above 1 belongs to the quad, the capacitance on its source nodes and the LO edges, and the chain
+bench shows the same excess. The model should therefore take eta from a transistor run and not
+limit it to 1. It should not take the present figure unchanged, for three reasons.
+
+1. The architecture's Gm formula multiplies eta by the copy current of a static run. The bench
+   divides by the mean of I_mp - I_mn while the LO runs, which at tt is 2.859 mA against the 2.96 mA
+   of the static search (3.4% lower), because the mean source voltage drops and the copies have
+   finite output resistance. Referred to the static current, the same run gives 1.180.
+2. The bench's copies (one 300 um device at 2.5 mA, plus and minus 1.48 mA) differ from tx_mirror
+   (two 200 um units, at about 2.0 mA plus and minus 0.51 mA in the chain at 200 mV). With the
+   mirror's width and the chain's currents, eta reads 1.263 at tt (1.229 referred to the static
+   current) and 1.321 at ss_cold.
+3. The drawn mirror adds about 100 fF of wiring on each of mp and mn. With that added as well, eta
+   reads 1.294 at tt (1.264 referred to the static current).
+
+The chain itself gives 4.056 mS at tt (`signoff sim signoff/txmod.toml chain --corner tt`). The
+offset bench gives a full-scale current of 1.0187 mA with the quad static
+(`signoff sim signoff/txmod.toml offset --corner tt --samples 0`), which is half of I_mp - I_mn at
++400 mV, so I_mp - I_mn is 1.019 mA at the chain's +200 mV. Ideal commutation would give
+(4/pi) x 1.019 mA / 0.4 V = 3.243 mS, and the chain reads 1.251 times that. The last run of the list
+above reads 1% higher. The bench's 1.222 lies 0.20 dB below, and its static-referred 1.180 lies
+0.51 dB below, which is the whole of the model's 0.5 dB window. The model should take eta referred
+to the static copy current, from the eta bench once its copies, currents and source-node wiring are
+those of the chain, or from the ratio of the chain's Gm to the static current as above.
+
+### Not run
+
+- Corners other than tt and ss_cold, and mismatch.
+- The extracted tx_mirror inside the eta bench. The 100 fF is a lumped estimate of its wiring on
+  mp and mn (107 fF each in the extracted netlist), all put to ground, including the 28 fF between
+  mp and mn.
+- The chain at ss_cold, so the chain's own eta is known at tt only.
+- Any LO driver other than the bench's NAND stage. tx_core has no driver of its own, and another
+  driver will give another eta, as the edge rows above show.

@@ -90,6 +90,19 @@ layout:
 		KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $$script || exit 1; \
 	done
 
+# Magic's extraction of every drawn block, with each schematic device's fingers merged back
+# into one instance, as the sign-off simulates it
+DRAWN := $(patsubst layout/%.py,%,$(wildcard layout/tx_*.py))
+
+.PHONY: extracted
+extracted: layout
+	@mkdir -p build/extracted
+	signoff extract signoff/txmod.toml $(DRAWN)
+	@for cell in $(DRAWN); do \
+		$(PYTHON) tools/merge_fingers.py $$cell build/extracted/$$cell.spice cells/$$cell.spice \
+			build/extracted/$$cell.merged.spice || exit 1; \
+	done
+
 # doc/plots/CELL.png of every layout, drawn by tools/plot_layout.py
 layout_plots:
 	@mkdir -p doc/plots

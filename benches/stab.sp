@@ -5,6 +5,9 @@ stab: differential and common-mode loop gain by Tian probes, every code
 .include $ROOT/benches/tb_lo_driver.sp
 .include $ROOT/benches/tb_tank.sp
 
+* KLU solves the extracted blocks faster, and gmin stepping is where every operating point ends up.
+.option klu noopiter
+
 Vdd vdd 0 {vdd}
 Vlo vdd_lo 0 {vdd_lo}
 Vdacp dacp 0 0.5
@@ -23,15 +26,14 @@ Xlo vdd_lo 0 clk_in clk_inb lo_en lop lon tb_lo_driver
 Xtank vdd rfp rfn tb_tank
 
 * differential Tian probe at the summing nodes, feedback side first
-Vpp sump inp dc 0 ac {vdm}
-Vpn sumn inn dc 0 ac {-vdm}
-Ipp 0 sump dc 0 ac {idm}
-Ipn 0 sumn dc 0 ac {-idm}
+Vpp sump inp dc 0 ac 0
+Vpn sumn inn dc 0 ac 0 180
+Ipp 0 sump dc 0 ac 0
+Ipn 0 sumn dc 0 ac 0 180
 
 * common-mode Tian probe in cmc, CMFB side first
-Vpc cmc cmci dc 0 ac {vcmp}
-Ipc 0 cmc dc 0 ac {icmp}
-.param vdm=0 idm=0 vcmp=0 icmp=0
+Vpc cmc cmci dc 0 ac 0
+Ipc 0 cmc dc 0 ac 0
 
 * code lines, static CMOS levels
 .param code=31
@@ -67,29 +69,32 @@ Vth28 th28 0 {code > 28 ? vdd : 0}
 Vth29 th29 0 {code > 29 ? vdd : 0}
 Vth30 th30 0 {code > 30 ? vdd : 0}
 
-.nodeset v(xcore.outp)=0.34 v(xcore.outn)=0.34 v(xcore.gp)=0.46 v(xcore.gn)=0.46 v(sump)=0.29 v(sumn)=0.29 v(cmc)=0.52 v(xcore.xamp.tail)=0.8
 
 .control
-save sump cmc vpp#branch vpc#branch
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
+* The injections change by alter, so each code solves its operating point once per run of ac and
+* nothing is parsed again. Old plots are dropped, because the extracted blocks make every plot large.
 foreach code 31 30 29 28 27 26 25 24 23 22 21 20 19 18 17 16 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
   alterparam code = $code
+  reset
+  save sump cmc vpp#branch vpc#branch
 
   * differential loop, voltage then current injection
-  alterparam vdm = 1
-  reset
+  alter vpp acmag = 1
+  alter vpn acmag = 1
   ac dec 20 100k 3g
   let vx1re = real(v(sump))
   let vx1im = imag(v(sump))
   let ix1re = real(i(vpp))
   let ix1im = imag(i(vpp))
   set first = $curplot
-  alterparam vdm = 0
-  alterparam idm = 1
-  reset
+  alter vpp acmag = 0
+  alter vpn acmag = 0
+  alter ipp acmag = 1
+  alter ipn acmag = 1
   ac dec 20 100k 3g
   let vx1re = {$first}.vx1re
   let vx1im = {$first}.vx1im
@@ -100,20 +105,19 @@ foreach code 31 30 29 28 27 26 25 24 23 22 21 20 19 18 17 16 15 14 13 12 11 10 9
   let ix2re = real(i(vpp))
   let ix2im = imag(i(vpp))
   wrdata stab_dm_code{$code}.txt vx1re vx1im ix1re ix1im vx2re vx2im ix2re ix2im
-  alterparam idm = 0
+  alter ipp acmag = 0
+  alter ipn acmag = 0
 
   * common-mode loop in cmc
-  alterparam vcmp = 1
-  reset
+  alter vpc acmag = 1
   ac dec 20 100k 3g
   let vx1re = real(v(cmc))
   let vx1im = imag(v(cmc))
   let ix1re = real(i(vpc))
   let ix1im = imag(i(vpc))
   set first = $curplot
-  alterparam vcmp = 0
-  alterparam icmp = 1
-  reset
+  alter vpc acmag = 0
+  alter ipc acmag = 1
   ac dec 20 100k 3g
   let vx1re = {$first}.vx1re
   let vx1im = {$first}.vx1im
@@ -124,7 +128,8 @@ foreach code 31 30 29 28 27 26 25 24 23 22 21 20 19 18 17 16 15 14 13 12 11 10 9
   let ix2re = real(i(vpc))
   let ix2im = imag(i(vpc))
   wrdata stab_cm_code{$code}.txt vx1re vx1im ix1re ix1im vx2re vx2im ix2re ix2im
-  alterparam icmp = 0
+  alter ipc acmag = 0
+  destroy all
 end
 .endc
 .end

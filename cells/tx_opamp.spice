@@ -27,8 +27,8 @@ XM2d f2 inn tail tail sg13_lv_pmos w=50u l=0.5u ng=10     $ matches XM1a
 * The fixed part takes the branch current that the top sources deliver. A pair starved by a high
 * common mode then no longer pulls gp/gn down, which removes the stuck state with the outputs at
 * vdd, and the tail's output conductance no longer closes a common-mode loop of its own.
-* vcl holds the folding nodes near 0.25 V, so the sinks stay out of triode and the cascodes'
-* threshold mismatch does not reach the output.
+* vcl holds the folding nodes at 0.17 to 0.24 V over the corners, so the sinks stay out of triode
+* and the cascodes' threshold mismatch does not reach the output.
 XMTr rtail tb vdd vdd sg13_lv_pmos w=60u l=1u ng=12        $ tail replica, a twentieth of XMT
 XMA1 ntr inp rtail rtail sg13_lv_pmos w=10u l=0.5u ng=2     $ a twentieth of the inp side, same density as the pair, small to keep the summing node light
 XMA2 ntr inn rtail rtail sg13_lv_pmos w=10u l=0.5u ng=2     $ a twentieth of the inn side
@@ -42,7 +42,7 @@ XMS2 f2 ntr vss vss sg13_lv_nmos w=300u l=2u ng=30         $ matches XMS1
 XMF1 f1 nref vss vss sg13_lv_nmos w=150u l=2u ng=15        $ fixed part, 0.2 mA, 300 um2
 XMF2 f2 nref vss vss sg13_lv_nmos w=150u l=2u ng=15        $ matches XMF1
 XMCs vcl vbp vdd vdd sg13_lv_pmos w=5u l=1u               $ 20 uA, one vbp reference finger
-XMCd vcl vcl vss vss sg13_lv_nmos w=1u l=0.8u              $ long diode, lifts vcl about 60 mV over the cascode density
+XMCd vcl vcl vss vss sg13_lv_nmos w=1u l=0.8u              $ long diode, lifts vcl over the cascodes' Vgs by the sinks' Vdsat
 XMC1 gn vcl f1 vss sg13_lv_nmos w=60u l=0.5u ng=6          $ cascode, 0.2 mA
 XMC2 gp vcl f2 vss sg13_lv_nmos w=60u l=0.5u ng=6          $ matches XMC1
 
@@ -83,7 +83,7 @@ XMOb ob vbn vss vss sg13_lv_nmos w=2u l=1u               $ 20 uA into the follow
 XMOd ob ob vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4         $ low-density diode, leaves the source near 0.1 V of Vdsat
 XMOs1 fo1 ob vdd vdd sg13_lv_pmos w=350u l=0.5u ng=70    $ 0.35 mA follower source, 17.5 diodes
 XMOs2 fo2 ob vdd vdd sg13_lv_pmos w=350u l=0.5u ng=70    $ matches XMOs1
-XMO1 vss outp fo1 fo1 sg13_lv_pmos w=200u l=0.2u ng=20   $ follower, gm about 6 mS, above the first stage's at every corner
+XMO1 vss outp fo1 fo1 sg13_lv_pmos w=200u l=0.2u ng=20   $ follower, gm 4.9 to 6.5 mS, above the first stage's 4.3 to 5.8 mS at every corner
 XMO2 vss outn fo2 fo2 sg13_lv_pmos w=200u l=0.2u ng=20   $ matches XMO1
 XRz1 fo1 z1 vss rppd w=2u l=1.41u                         $ 200 Ohm, with 1/gm of the follower keeps the high-frequency gain of code 0 below one
 XRz2 fo2 z2 vss rppd w=2u l=1.41u                         $ matches XRz1

@@ -41,3 +41,43 @@ Extracted at tt with the table of this revision (`signoff run signoff/tx_rl_arra
 At code 0 every switch is open, so each midpoint follows its output and the switch's own
 capacitance (junctions, and the coupling between its interleaved source and drain strips) loads
 the outputs. The schematic with its estimated wire load reads 519 fF and 544 fF there.
+
+## tx_mirror
+
+Each unit (w 300 um, l 1.3 um, 30 fingers) is drawn as two halves of 15 fingers in two rows.
+The lower row runs M5 M6 M3 M4 M5 M6, so M3 and M5 share their centroid and so do M4 and M6. The
+upper row is the lower one turned by 180 degrees with p and n exchanged, so all four centroids
+meet at the centre and both sides see the same neighbours. Each row ends in a two-finger dummy
+tied to vss. The sources sit on 3 um bars in Metal1 to Metal3 with via arrays along them,
+because a thin bar drops more under the centre devices (M3, M4) than under the outer ones, and a
+common centroid does not cancel that drop. LVS merges the halves of a unit (w adds, ng is not
+compared). The sizes are constants at the top of the script.
+
+## tx_cmfb
+
+The sense pair XMA/XMB is drawn as A B B A halves between PMOS dummies, and the diode loads
+XMDA/XMDB sit side by side between dummies. The sense resistors are mirror images of each other
+with their cm ends meeting in the middle, and the sense capacitors sit side by side on one
+shared cm bottom plate. Every device keeps the finger count of the schematic, because a first
+layout with 2 um fingers on the bias mirrors passed LVS but moved cmc by 25 mV.
+
+## tx_opamp
+
+The script reads every size from `cells/tx_opamp.spice` by instance name and stops if an
+instance it places is missing or a new one appears. The PCells stand in pairs of rows that share
+one tap rail on vss. Sources and drains run on Metal2 over the rows, gate lines on Metal2 beside
+the gate straps, and vertical Metal3 trunks join the rows. Before the GDS is written the script
+checks that no two nets come too close and that every net is in one piece.
+
+| Group | Arrangement |
+|---|---|
+| Input pair XM1a..d, XM2a..d | A B B A over B A A B between dummies, n-well on tail |
+| Folding sinks XMS, XMF | cross-coupled over two rows, dummies at the ends |
+| Output-stage loads XML | cross-coupled over four rows, dummies at the ends |
+| Cascodes, top sources, follower sources, Rz, Cc | mirror-symmetric about the centre line |
+| Followers XMO1, XMO2 | each in its own n-well, tied to fo1 and fo2 |
+
+The Miller capacitors sit over the top rows, with gp and gn on short Metal5 straps to their
+bottom plates. A tb line runs between the inp and inn gate lines, and their order is reversed in
+the second row, so that inp and inn do not couple to each other. vcn is a port of the block but
+no device uses it, so its label sits on a Metal3 pad of its own.

@@ -119,3 +119,99 @@ Cases of the second reading
      - Fixed. cmc drives the PMOS top current sources of the folded cascode and falls when the output
        common mode rises (stated at the head of tx_opamp). tx_opamp has its own en port, driven by
        cmfb_en, which turns its output-stage loads off.
+
+Revision 1: filter response at every code
+-----------------------------------------
+
+The first cut met the pole row at code 31 only. At code 0 the mirrored current had no pole (73 to
+102 MHz over the corners), because M3 carried the feedback network's current and 3 pF of Miller
+current, which M5 does not see as a pole. The plan was revised: Miller capacitors driven from a
+PMOS follower of each output, K = 2 with M3/M4 at 1.0 mA, Rf/Rin = 0.35, an RL table built from a
+simulated Gsh, and a budget of F(0) at most 0.15. One reviewer read the revision and worked cases
+by hand (V1 to V5), and one more read the amended revision with a small-signal model of the loop
+(W1, W2). The last column names the run that now covers each finding. Unless it says otherwise,
+that run is the `signoff run signoff/txmod.toml` of the five corners recorded in the README, with
+tx_opamp, tx_cmfb, tx_mirror and tx_rl_array simulated from their extracted layouts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The offset row was worked from a full scale of 2.94 mA, where the bench's own definition
+       gives about 1.04 mA, so the budget was larger than the limit.
+     - serious
+     - The row is held at 3.16% of the bench's full scale. The input pair is split into four
+       separate instances a side (the kit draws its length error per instance), the folding sinks
+       are 600 um2 and 300 um2 at l 2 um and sit out of triode, and the first stage runs at 0.96 mA.
+     - offset bench, 50 seeded samples at tt (offset)
+   * - V2
+     - A Gsh of 200 uS is not reachable at 1.0 mA, and a table built for it falls to 14.7 dB.
+     - serious
+     - Gsh is read from the pole bench at codes 0 and 31: 488 uS at tt and 427 uS at ss_hot with the
+       300 um M3 units. tools/gen_rl_array.py builds the table for 488 uS and 16.7 dB.
+     - gain bench at every corner (gain_range, gain_step, gain_monotonic), crossings in
+       doc/crossings.md
+   * - V3
+     - With the larger gp load and a 1.4 mA first stage the pole at ss_hot, code 31, falls to
+       about 7.1 MHz.
+     - serious
+     - The first stage runs at 0.96 mA with a 100 um2 pair a side and sinks out of triode, which
+       keeps the pole at ss_hot, code 31, near 7.6 MHz.
+     - pole bench, codes 0 and 31 (pole)
+   * - V4
+     - Moving RfCf down breaks the top of the pole window at code 0.
+     - serious
+     - Cf stays at 0.80 pF and Rf at 20.0 kOhm.
+     - pole bench (pole), at every corner and at the crossings
+   * - V5
+     - The Gm formula seemed off by a factor of 2, since eta reads 1.22.
+     - not taken
+     - doc/quad.md shows from runs that eta above 1 comes from the slow gate edges of the bench
+       LO driver together with the capacitance of the quad's source nodes.
+     - eta bench, `make eta_study`
+   * - W1
+     - A plain 50 uA follower leaves code 0 near 35 degrees, because the Miller path turns into a
+       conductance gm_f above its zero.
+     - serious
+     - A plain follower at 0.35 mA a side, 200/0.2 um in its own n-well, whose gm (4.9 to 6.5 mS)
+       stays above the first stage's (4.3 to 5.8 mS) at every corner, with 4 pF and 200 Ohm.
+     - stab bench at all 32 codes (pm_opamp, pm_cmfb)
+   * - W2
+     - Small inconsistencies in the plan's numbers.
+     - minor
+     - None needed in the design.
+     - pole bench, own row pole_stopband (code 0 at 100 MHz at least 13 dB below DC)
+
+Cases found while building the revision
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - #
+     - Case
+     - Result
+   * - N1
+     - The F(0) budget counted 0.5 to 0.9 pF on each output, but with every switch open the RL
+       array alone hangs about 0.7 pF (extracted) on each output through the half resistors.
+     - Held as a risk. The switches have fingers of at most 5 um and the range is 16.7 dB, which
+       raises G_side(0). At ff_cold, extracted, an .ac of the pole bench reads about 1.6 pF on each
+       output at code 0 against 0.95 pF at code 31, and the code-0 current pole lies about 2.5% above
+       the output voltage's pole. The stopband row still reads at least 17.9 dB.
+   * - N2
+     - The input pair puts about 1 pF on each summing node, against the 0.6 pF that
+       Rf·Cf·(1/Rin + 1/Roff) would balance, so the loop gain lags by several degrees near the pole
+       and the closed loop peaks slightly at every code.
+     - Held as a risk. The replica pair was cut to a twentieth and the pair kept at the 100 um2 the
+       offset needs. At ff_cold the voltage pole reads about 3% above Rf·Cf, and code 0 reads
+       12.7 MHz against the row's 13 MHz, the smallest margin of the design.
+   * - N3
+     - The headroom of the folding stack at ff_hot, where gp sits near 0.35 V.
+     - Held. The NMOS cascodes run near 0.1 V there and lose gain, and the rows at ff_hot are met.

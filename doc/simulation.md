@@ -24,6 +24,31 @@ common mode of that .op is more than 0.1 V from 0.35 V, so a stuck state would n
 The chain and power benches set reltol to 1e-3 for their own run, because the LO edges set the
 time step there and the run time halves.
 
+The stab bench solves 128 operating points (four AC runs at each of 32 codes), and each one ends
+in gmin stepping. It sets `klu noopiter`, changes its probe sources with `alter` instead of
+re-parsing the deck, and drops its plots after every code, because with the extracted blocks the
+saved plots once grew past 9 GB and ngspice was killed. At code 0 at tt the loop gains of the old and
+the new deck agree to 4e-6, and one code takes 16 s instead of 45 s.
+
+## Extracted blocks
+
+tx_opamp, tx_cmfb, tx_mirror and tx_rl_array are simulated from their layouts. `make extracted`
+runs `signoff extract` on each and then `tools/merge_fingers.py`, which gathers the fingers that
+Magic writes as separate transistors back into the instances of the schematic (same gate, bulk,
+length and channel ends, the widths adding up to the schematic's within 1%). Every capacitor of
+the extraction is kept, and the junction areas and perimeters are summed net by net. A layout
+device with no schematic counterpart stops the merge, except a shorted dummy. `signoff/txmod.toml`
+points each drawn cell's `extracted` key at the merged netlist.
+
+We merge because the per-finger netlists of the four blocks hold about 1,400 transistors against
+111 merged, and the chain bench then ran past signoff's 30-minute limit at every corner. Merged, it takes
+about 5 minutes at tt. The merge also keeps the mismatch of each schematic instance as one draw, as
+the schematic has it, where the per-finger netlist would average the length error over every
+finger. The two netlists give the same operating point (the mirrored DC current of the pole bench
+at codes 0 and 31 agrees to 0.03% at ff_cold), but not exactly the same pole: at ff_cold, code 0
+reads 12.73 MHz merged and 12.87 MHz per finger, with tx_opamp giving most of the difference. We have not isolated which part of the transistor model
+treats one device of N fingers differently from N separate fingers.
+
 ## Figures and where they come from
 
 Every bench writes its vectors with `wrdata` into its run folder, and `benches/measure.py`

@@ -23,7 +23,7 @@ $(BUILD)/tx_control.vvp: benches/tb_control_cosim.sv $(RTL)
 
 # every bench of the whole circuit at tt, six at a time, then their tables
 # A bench whose row is missed still prints its figures; one that prints none has failed.
-typical: deps rtl
+typical: deps rtl extracted
 	@mkdir -p build
 	@printf '%s\n' $(BENCHES) | xargs -P 6 -I{} sh -c \
 		'signoff sim signoff/txmod.toml {} --corner tt > build/typical_{}.log 2>&1; \
@@ -91,14 +91,15 @@ layout:
 	done
 
 # Magic's extraction of every drawn block, with each schematic device's fingers merged back
-# into one instance, as the sign-off simulates it
+# into one instance, as the sign-off simulates it. Each block is extracted through its own
+# configuration, because signoff/txmod.toml names the merged netlists that this target writes.
 DRAWN := $(patsubst layout/%.py,%,$(wildcard layout/tx_*.py))
 
 .PHONY: extracted
 extracted: layout
 	@mkdir -p build/extracted
-	signoff extract signoff/txmod.toml $(DRAWN)
 	@for cell in $(DRAWN); do \
+		signoff extract signoff/$$cell.toml $$cell || exit 1; \
 		$(PYTHON) tools/merge_fingers.py $$cell build/extracted/$$cell.spice cells/$$cell.spice \
 			build/extracted/$$cell.merged.spice || exit 1; \
 	done

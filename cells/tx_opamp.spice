@@ -22,18 +22,22 @@ XM2d f2 inn tail tail sg13_lv_pmos w=50u l=0.5u ng=10     $ matches XM1a
 
 * folding sinks and cascodes
 * Each sink is two parts, and both references are cascoded like the sinks, so their ratios hold
-* with this kit's low output resistance. The tracking part copies a twentieth-size replica of the tail and pair, so
+* with this kit's low output resistance. The tracking part copies a tenth-size replica of the tail and pair, so
 * it always takes exactly the pair's current, whatever the input common mode does to the tail.
 * The fixed part takes the branch current that the top sources deliver. A pair starved by a high
 * common mode then no longer pulls gp/gn down, which removes the stuck state with the outputs at
 * vdd, and the tail's output conductance no longer closes a common-mode loop of its own.
 * vcl holds the folding nodes at 0.17 to 0.24 V over the corners, so the sinks stay out of triode
 * and the cascodes' threshold mismatch does not reach the output.
-XMTr rtail tb vdd vdd sg13_lv_pmos w=60u l=1u ng=12        $ tail replica, a twentieth of XMT
-XMA1 ntr inp rtail rtail sg13_lv_pmos w=10u l=0.5u ng=2     $ a twentieth of the inp side, same density as the pair, small to keep the summing node light
-XMA2 ntr inn rtail rtail sg13_lv_pmos w=10u l=0.5u ng=2     $ a twentieth of the inn side
-XMAc ntr vcl xa vss sg13_lv_nmos w=15u l=0.5u ng=2         $ cascode at XMC1's density, holds XMAd at the sinks' drain voltage
-XMAd xa ntr vss vss sg13_lv_nmos w=30u l=2u ng=3           $ a tenth of a tracking sink, 48 uA
+* The replica path must follow the tail quickly. The tail current moves with the input common
+* mode, which follows the output common mode through Rf, and a replica that lags turns this into
+* positive feedback in the common-mode loop. A twentieth-size replica left 29 degrees at
+* ss_bcs_hot and let the outputs swing from rail to rail during wake-up.
+XMTr rtail tb vdd vdd sg13_lv_pmos w=120u l=1u ng=24       $ tail replica, a tenth of XMT
+XMA1 ntr inp rtail rtail sg13_lv_pmos w=20u l=0.5u ng=4     $ a tenth of the inp side, same density as the pair
+XMA2 ntr inn rtail rtail sg13_lv_pmos w=20u l=0.5u ng=4     $ a tenth of the inn side
+XMAc ntr vcl xa vss sg13_lv_nmos w=30u l=0.5u ng=4         $ cascode at XMC1's density, holds XMAd at the sinks' drain voltage
+XMAd xa ntr vss vss sg13_lv_nmos w=60u l=2u ng=6           $ a fifth of a tracking sink, 96 uA, fast enough for the common-mode loop at ss_bcs_hot
 XMR1 nref vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=2         $ 40 uA, two fingers of the vbp reference
 XMRc nref vcl xr vss sg13_lv_nmos w=12u l=0.5u             $ cascode, as XMAc
 XMR2 xr nref vss vss sg13_lv_nmos w=30u l=2u ng=3          $ a fifth of a fixed sink, 40 uA

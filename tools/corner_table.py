@@ -7,6 +7,10 @@ import sys
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
+# The start-up bench holds tx_bias alone, which stays a schematic. Every other bench holds the core,
+# whose opamp, CMFB, mirror and RL array come from their extracted layouts.
+SCHEMATIC_ONLY = {"startup_current", "startup_time"}
+
 
 def main(path):
     if not os.path.isfile(path):
@@ -28,11 +32,12 @@ def main(path):
                 if previous is not None and abs(float(previous)) >= abs(value):
                     continue
             rows[name][corner] = f"{value:.4g}"
-    print("| Row | Unit | " + " | ".join(CORNERS) + " |")
-    print("|---|---|" + "---|" * len(CORNERS))
+    print("| Row | Unit | Netlist | " + " | ".join(CORNERS) + " |")
+    print("|---|---|---|" + "---|" * len(CORNERS))
     for name in order:
         cells = [rows[name].get(corner, "") for corner in CORNERS]
-        print(f"| {name} | {rows[name]['unit']} | " + " | ".join(cells) + " |")
+        netlist = "schematic" if name in SCHEMATIC_ONLY else "core extracted"
+        print(f"| {name} | {rows[name]['unit']} | {netlist} | " + " | ".join(cells) + " |")
 
 
 if __name__ == "__main__":

@@ -48,6 +48,9 @@ class Run:
         self.log = self.folder + ".log"
         self.command = ["signoff", "sim", crossing.config, bench, "--corner", crossing.corner]
         for setting in crossing.at:
+            # the start-up bench holds tx_bias alone and has no LO supply
+            if bench == "startup" and setting.startswith("vdd_lo="):
+                continue
             self.command += ["--at", setting]
         self.command += ["-j", "1", "--out", self.folder]
         self.status = None
@@ -194,7 +197,7 @@ def words(names):
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("benches", nargs="*", help=f"some of {', '.join(BENCHES)} (default: all)")
-    parser.add_argument("--jobs", type=int, default=2, choices=[1, 2])
+    parser.add_argument("--jobs", type=int, default=2, choices=range(1, 9))
     parser.add_argument("--out", default=os.path.join("build", "crossings"))
     parser.add_argument("--doc", default=os.path.join("doc", "crossings.md"))
     options = parser.parse_args(argv[1:])

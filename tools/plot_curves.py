@@ -16,7 +16,7 @@ import measure  # noqa: E402
 
 RUNS = os.path.join("build", "signoff")
 OUT = os.path.join("doc", "plots")
-NOTE = "schematic, tt"
+NOTE = "tt, core extracted"
 
 
 def run_folder(bench):

@@ -1,17 +1,19 @@
 # txmod
 
 txmod is the I-channel transmit modulator of a 5 to 6 GHz WLAN transceiver in IHP SG13G2. One
-feedback stage sets the baseband pole, steps the gain over about 17.5 dB and drives an active
+feedback stage sets the baseband pole, steps the gain over about 16.7 dB and drives an active
 current-commutating mixer, in place of the usual filter, VGA and mixer transconductor in series.
 A folded-cascode opamp closes its loop through Rf and Cf, so its output voltage carries a single
-pole at 10 MHz. The class-A output devices M3/M4 deliver that voltage into a bridge of rppd
-resistors RL under a 5-bit code, and their current is copied five times by M5/M6 into a
-double-balanced NMOS quad. The conversion Gm therefore tracks 1/RL. A beta-multiplier bias and a
-small sequencer wake the whole stage from power-down to full conversion gain in under 1 us.
+pole at 10 MHz. The class-A output devices M3/M4 (1.0 mA each) deliver that voltage into a bridge
+of rppd resistors RL under a 5-bit code, and their current is copied twice by M5/M6 into a
+double-balanced NMOS quad. The conversion Gm therefore tracks 1/RL. The Miller capacitors of the
+opamp hang on PMOS followers of the outputs, so the current that M3 carries, and M5 copies, keeps
+the pole at every code. A beta-multiplier bias and a small sequencer wake the whole stage from
+power-down to full conversion gain in under 1 us.
 
 ```
  bbp/bbn ──► tx_feedback ──► tx_opamp ──gp/gn──► tx_mirror ──mp/mn──► tx_quad ──rfp/rfn──► tank (bench)
- (DAC,50Ω)   Rin Rf‖Cf Roff   folded cascode     M3/M4 ─► outp/outn    M5/M6 (×5)   ▲ lop/lon
+ (DAC,50Ω)   Rin Rf‖Cf Roff   folded cascode     M3/M4 ─► outp/outn    M5/M6 (×2)   ▲ lop/lon
                   ▲            PMOS input          │                      ▲           │
                   └──── outp/outn ◄────────────────┴─► tx_rl_array ◄─ th[30:0]       LO driver (bench)
                                    tx_cmfb (outp/outn ─► cmc)          ▲             ▲ lo_en
@@ -20,7 +22,9 @@ small sequencer wake the whole stage from power-down to full conversion gain in 
 ```
 
 Every analog block is a hand-written SPICE subcircuit in `cells/` on the kit's sg13_lv devices,
-rppd and cap_cmim. `tx_core` wires them. The logic is in `rtl/` and runs inside the ngspice
+rppd and cap_cmim. `tx_core` wires them. tx_opamp, tx_cmfb, tx_mirror and tx_rl_array are drawn
+by one KLayout script each in `layout/`, from the kit's parametric cells, and are simulated from
+their extracted layouts. tx_bias, tx_feedback and tx_quad stay schematics with estimated wire loads. The logic is in `rtl/` and runs inside the ngspice
 benches through d_cosim with Icarus. The benches are plain ngspice decks in `benches/`, and
 `benches/measure.py` turns the vectors they write into figures.
 
@@ -76,23 +80,39 @@ The plots come from `make typical` at tt on the schematic, drawn by `make plots`
 ## Use
 
 Two commands do all the set-up on a fresh machine with the chip tools (ngspice 45, Icarus,
-the ihp-sg13g2 kit under `$PDK_ROOT` and `signoff`):
+KLayout, Magic and Netgen, the ihp-sg13g2 kit under `$PDK_ROOT` and `signoff`):
 
 | Command | What it does |
 |---|---|
-| `make typical` | builds the logic, runs every bench of the whole circuit at tt and prints the table |
-| `make test` | builds the logic and runs the tests of the measurements |
+| `make typical` | builds the logic, draws and extracts the four drawn blocks, runs every bench of the whole circuit at tt and prints the table |
+| `make test` | builds the logic and runs the tests of the measurements and tools |
 
-`bash .ci/run` is what CI runs: it installs the Python packages, builds, runs `make test`, then
-`signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make layout` | runs every script in `layout/` into `build/layout/CELL.gds` |
+| `make extracted` | extracts the drawn blocks with `signoff extract` and merges each schematic device's fingers (`tools/merge_fingers.py`) into `build/extracted/` |
+| `make layout_plots`, `make plots` | layout pictures and main curves in `doc/plots/` |
+| `make crossings` | every bench with a binding row at the six crossings, into `doc/crossings.md` (outside CI) |
+| `make eta_study` | the runs behind the explanation of eta in `doc/quad.md` (outside CI) |
+| `make rl_array` | writes `cells/tx_rl_array.spice` from `tools/gen_rl_array.py` |
+
+`bash .ci/run` is what CI runs: it installs the Python packages, builds the logic, draws and
+extracts the layouts, runs `make test`, then `signoff run` on each configuration in `signoff/`,
+checks the Gm of every corner against tt of the same run (`tools/gm_spread.py`) and prints
+`signoff/pending`.
 
 ## Sign-off
 
 `signoff` is a required tool. It runs the benches at the five corners (tt, ss_cold, ss_hot,
 ff_cold, ff_hot) and with 50 seeded mismatch samples where the specification asks, and holds each
 figure to the limits in `signoff/txmod.limits.toml`, which is an exact copy of the locked file.
-`signoff/txmod.toml` adds the cells, benches, our own rows and the planted faults. Only a last
-line of `SIGNOFF PASS` is signed off. Everything not yet met or not yet built is listed in
+`signoff/txmod.toml` adds the cells, benches, our own rows and the planted faults. Each drawn
+block also has its own configuration of kind analog (`signoff/tx_opamp.toml`, `tx_cmfb.toml`,
+`tx_mirror.toml`, `tx_rl_array.toml`), which checks DRC and LVS and holds one row on the block
+alone. The planted layout fault sits in `signoff/tx_rl_array.toml`. Only a last line of
+`SIGNOFF PASS` is signed off. Everything not yet met or not yet built is listed in
 `signoff/pending` with its reason.
 
 ## Layout of the repository
@@ -100,9 +120,10 @@ line of `SIGNOFF PASS` is signed off. Everything not yet met or not yet built is
 | Folder | Contents |
 |---|---|
 | `cells/` | one subcircuit a block, and `tx_core` |
+| `layout/` | one KLayout script a drawn block |
 | `rtl/` | tx_sequencer, tx_gain_decoder, tx_control |
 | `benches/` | ngspice decks, bench-only parts (`tb_*`), `measure.py` |
 | `signoff/` | configuration, locked limits, pending list |
 | `tests/` | tests of the measurements, their cases, planted faults |
-| `tools/` | generator of the RL table, table printer |
+| `tools/` | generator of the RL table, finger merge of the extractions, Gm spread check, crossings runner, generator of the probed core of the stab bench, table printers, plots |
 | `doc/` | design notes, design review, notes on design failures |

@@ -6,7 +6,11 @@ stab: differential and common-mode loop gain by Tian probes, every code
 .include $ROOT/benches/tb_tank.sp
 
 * KLU solves the extracted blocks faster, and gmin stepping is where every operating point ends up.
+* Without a nodeset near the working point one code at ss_bcs_cold found no operating point at all.
 .option klu noopiter
+.nodeset v(xcore.outp)=0.35 v(xcore.outn)=0.35 v(xcore.gp)=0.40 v(xcore.gn)=0.40 v(sump)=0.30 v(sumn)=0.30
++ v(inp)=0.30 v(inn)=0.30 v(cmc)=0.45 v(cmci)=0.45 v(xcore.xamp.tail)=0.86 v(xcore.vbn)=0.52
++ v(xcore.vbp)=0.45 v(xcore.vcm)=0.35
 
 Vdd vdd 0 {vdd}
 Vlo vdd_lo 0 {vdd_lo}

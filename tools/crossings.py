@@ -107,9 +107,32 @@ def collect(run):
 def outcome(run):
     if run.figures is None or not run.rows:
         return "no figures"
-    if run.status in (0, 1):
-        return ["met", "missed"][run.status]
-    return f"failed (exit {run.status})"
+    if run.status not in (0, 1):
+        return f"failed (exit {run.status})"
+    judged = [row for row in run.rows if row["row"] not in TYPICAL_ONLY]
+    if not judged:
+        return "no figures"
+    return "missed" if any(row["status"].startswith("missed") for row in judged) else "met"
+
+
+def typical_rows(path):
+    """Names of the rows that hold at the typical corner alone, in a configuration and its includes."""
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    names = {row["name"] for row in config.get("spec", []) if row.get("corners") == ["tt"]}
+    included = config.get("include", [])
+    for child in [included] if isinstance(included, str) else included:
+        names |= typical_rows(child)
+    return names
+
+
+TYPICAL_ONLY = typical_rows(MAIN)
+
+# The start-up bench holds tx_bias alone. Every other bench holds the whole core, whose opamp,
+# CMFB, mirror and RL array come from their extracted layouts, while signoff calls the mixed
+# netlist a schematic.
+NETLIST = {"startup": "schematic (tx_bias)"}
+CORE = "core extracted, tx_bias, tx_feedback and tx_quad schematic"
 
 
 def stretch_rows(path):
@@ -170,9 +193,11 @@ def report(runs, benches, path):
         if not run.rows:
             lines.append(f"| {run.crossing.name} | {run.bench} | none | | | no row judged, see {run.log} | |")
         for row in run.rows:
+            status = cell(row["status"]) + " (stretch)" * (row["row"] in stretch)
+            if row["row"] in TYPICAL_ONLY:
+                status = "not judged, a row of the typical corner alone"
             lines.append(f"| {run.crossing.name} | {run.bench} | {row['row']} | {row['value']} | {row['unit']} | "
-                         f"{cell(row['status'])}{' (stretch)' * (row['row'] in stretch)} | "
-                         f"{row['netlist'] or 'not recorded'} |")
+                         f"{status} | {NETLIST.get(run.bench, CORE)} |")
 
     lines += ["", "Each run printed these figures:", "",
               "| Crossing | Bench | Outcome | Printed figures | Time (s) | Command |",

@@ -30,38 +30,43 @@ benches through d_cosim with Icarus. The benches are plain ngspice decks in `ben
 
 ## Results
 
-Every figure below is from the schematic, in the `signoff run signoff/txmod.toml` of the five
-corners (tt is 27 C at 1.2 V, the others are slow or fast at -20 C or 85 C and 1.14 V or 1.26 V),
-printed by `tools/corner_table.py`. The run ends `SIGNOFF OPEN`: every binding row that has a
-bench is met, and what is open is listed in `signoff/pending` (the model, the logic bench and
-flow, the layouts, three planted faults, and our own row pole_codes). No block is drawn yet.
+Every figure below comes from one `signoff run signoff/txmod.toml` of the five corners (tt is
+27 C at 1.2 V, the others are slow or fast at -20 C or 85 C and 1.14 V or 1.26 V), printed by
+`tools/corner_table.py`. In that run tx_opamp, tx_cmfb, tx_mirror and tx_rl_array come from their
+extracted layouts (Magic, capacitance, fingers merged per schematic instance by `make extracted`),
+and tx_bias, tx_feedback and tx_quad from their schematics ("core extracted" in the table). The
+start-up rows hold tx_bias alone. signoff prints every row of such a mixed netlist as "on the
+schematic". The run ends `SIGNOFF OPEN`: every binding row is met, and what is open is listed in
+`signoff/pending` (the model, the logic bench, reset test and flow, and two planted faults that
+wait for them). The Gm of every corner lies within 1 dB of tt (`tools/gm_spread.py`: -0.96 dB at
+ss_hot). The crossings of the corners are in `doc/crossings.md`.
 
-| Row | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| gain_range | dB | 17.88 | 17.97 | 17.93 | 17.81 | 17.37 |
-| gain_monotonic | dB | 0.5478 | 0.5534 | 0.5451 | 0.5479 | 0.515 |
-| gain_step | dB | 0.6321 | 0.6378 | 0.6467 | 0.6214 | 0.6248 |
-| pole | MHz | 9.679 | 8.178 | 7.769 | 12.26 | 11.5 |
-| im3 | dBc | -56.96 | -60.84 | -53.29 | -58.74 | -46.67 |
-| gm_corners | mS | 4.156 | 3.936 | 3.706 | 4.613 | 4.117 |
-| wakeup | ns | 447.6 | 503.3 | 514.6 | 427.1 | 539.6 |
-| offset | % | 2.564 |  |  |  |  |
-| power | mW | 8.026 |  |  |  |  |
-| im3_stretch | dBc | -56.96 | -60.84 | -53.29 | -58.74 | -46.67 |
-| noise_100mhz | dBc/Hz | -151 | -150.4 | -150.8 | -151.4 | -151.3 |
-| function_tt | mS | 4.156 |  |  |  |  |
-| pm_opamp | deg | 71.49 | 70.35 | 72.62 | 69.82 | 69.77 |
-| pm_cmfb | deg | 65.9 | 72.14 | 71.38 | 62 | 59.91 |
-| startup_current | uA | 19.74 | 14.71 | 19.53 | 20.63 | 27.53 |
-| startup_time | ns | 174 | 189.5 | 155.8 | 168.3 | 128.3 |
-| pole_codes | MHz | 86.53 | 87.66 | 73.18 | 101.8 | 84.13 |
-| wake_cm | mV | 4.479 | 2.029 | 6.843 | 8.644 | 2.769 |
-| chain_settled | dB | 0.005165 | 0.0006557 | 0.003943 | 0.006766 | 0.01292 |
+| Row | Unit | Netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| gain_range | dB | core extracted | 16.75 | 16.74 | 16.79 | 16.69 | 16.57 |
+| gain_monotonic | dB | core extracted | 0.5334 | 0.5343 | 0.5331 | 0.5322 | 0.5184 |
+| gain_step | dB | core extracted | 0.5546 | 0.5621 | 0.5633 | 0.5478 | 0.5552 |
+| pole | MHz | core extracted | 9.525 | 7.896 | 7.632 | 12.77 | 12.61 |
+| im3 | dBc | core extracted | -64.64 | -68.49 | -61.7 | -66.38 | -56.73 |
+| gm_corners | mS | core extracted | 4.072 | 3.841 | 3.646 | 4.496 | 4.151 |
+| wakeup | ns | core extracted | 435.1 | 595.6 | 489.6 | 454.1 | 475.1 |
+| offset | % | core extracted | -2.806 |  |  |  |  |
+| power | mW | core extracted | 10.9 |  |  |  |  |
+| im3_stretch | dBc | core extracted | -64.64 | -68.49 | -61.7 | -66.38 | -56.73 |
+| noise_100mhz | dBc/Hz | core extracted | -153 | -153.1 | -152.6 | -153.3 | -152.7 |
+| function_tt | mS | core extracted | 4.072 |  |  |  |  |
+| pm_opamp | deg | core extracted | 89.7 | 93.09 | 91.8 | 87.26 | 88.9 |
+| pm_cmfb | deg | core extracted | 71.12 | 75.3 | 74.27 | 66.79 | 67.41 |
+| startup_current | uA | schematic | 19.74 | 14.71 | 19.53 | 20.63 | 27.53 |
+| startup_time | ns | schematic | 174 | 188.5 | 155.6 | 167.6 | 127.8 |
+| pole_stopband | dB | core extracted | 19.63 | 20.34 | 20.14 | 18.57 | 18.49 |
+| wake_cm | mV | core extracted | 2.429 | 0.1052 | 15.37 | 9.635 | 12.52 |
+| chain_settled | dB | core extracted | 0.007271 | 0.001589 | 0.007306 | 0.006537 | 0.008648 |
 
 | Row | Limit |
 |---|---|
 | gain_range, gain_monotonic, gain_step | at least 15 dB, at least 0 dB, at most 1 dB |
-| pole | 7 to 13 MHz at code 31 |
+| pole | 7 to 13 MHz at codes 0 and 31, the one furthest from 10 MHz |
 | im3 (im3_stretch) | at most -45 dBc (-55 dBc) |
 | gm_corners, function_tt | 3.178 to 5.036 mS, 3.776 to 4.237 mS at tt |
 | wakeup | at most 1000 ns |
@@ -70,12 +75,21 @@ flow, the layouts, three planted faults, and our own row pole_codes). No block i
 | noise_100mhz (stretch) | at most -145 dBc/Hz, an estimate from .noise |
 | pm_opamp, pm_cmfb | at least 55 deg, at least 45 deg, worst of 32 codes |
 | startup_current, startup_time | at least 5 uA, at most 500 ns |
-| pole_codes, wake_cm, chain_settled (our own) | 7 to 13 MHz at codes 0 and 31, within 30 mV of 0.35 V, at most 0.05 dB |
+| pole_stopband, wake_cm, chain_settled (our own) | at least 13 dB at 100 MHz, code 0; within 30 mV of 0.35 V; at most 0.05 dB |
 
 ![gain against code](doc/plots/gain_code.png) ![mirrored current against frequency](doc/plots/pole.png)
 
-The plots come from `make typical` at tt on the schematic, drawn by `make plots`
+The curves come from `make typical` at tt with the core extracted, drawn by `make plots`
 (`tools/plot_curves.py`).
+
+| tx_opamp | tx_rl_array |
+|---|---|
+| ![tx_opamp](doc/plots/tx_opamp.png) | ![tx_rl_array](doc/plots/tx_rl_array.png) |
+| tx_mirror | tx_cmfb |
+| ![tx_mirror](doc/plots/tx_mirror.png) | ![tx_cmfb](doc/plots/tx_cmfb.png) |
+
+The layouts are drawn by `make layout_plots` from the GDS that `make layout` writes. Their
+arrangement is described in `layout/README.md`.
 
 ## Use
 

@@ -3,7 +3,9 @@
 txmod is the I-channel transmit modulator of a 5 to 6 GHz WLAN transceiver in IHP SG13G2. A
 400 mV peak differential baseband input is filtered by one pole at 10 MHz, scaled by a 5-bit gain
 code and delivered as a 5.5 GHz current into a 250 Ohm tank. It wakes from power-down to full
-conversion gain in under 1 us. All figures below are from the schematic (no layout is drawn yet).
+conversion gain in under 1 us. The opamp, CMFB, mirror and RL array are drawn, and every figure
+below is simulated with those four blocks extracted from their layouts and the bias, feedback
+network and quad as schematics.
 
 ## Pins of tx_core
 
@@ -32,44 +34,47 @@ the host. Its pins are in `doc/control.md`.
 
 ## Performance
 
-| Row | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| gain_range | dB | 17.88 | 17.97 | 17.93 | 17.81 | 17.37 |
-| gain_monotonic | dB | 0.5478 | 0.5534 | 0.5451 | 0.5479 | 0.515 |
-| gain_step | dB | 0.6321 | 0.6378 | 0.6467 | 0.6214 | 0.6248 |
-| pole | MHz | 9.679 | 8.178 | 7.769 | 12.26 | 11.5 |
-| im3 | dBc | -56.96 | -60.84 | -53.29 | -58.74 | -46.67 |
-| gm_corners | mS | 4.156 | 3.936 | 3.706 | 4.613 | 4.117 |
-| wakeup | ns | 447.6 | 503.3 | 514.6 | 427.1 | 539.6 |
-| offset | % | 2.564 |  |  |  |  |
-| power | mW | 8.026 |  |  |  |  |
-| im3_stretch | dBc | -56.96 | -60.84 | -53.29 | -58.74 | -46.67 |
-| noise_100mhz | dBc/Hz | -151 | -150.4 | -150.8 | -151.4 | -151.3 |
-| function_tt | mS | 4.156 |  |  |  |  |
-| pm_opamp | deg | 71.49 | 70.35 | 72.62 | 69.82 | 69.77 |
-| pm_cmfb | deg | 65.9 | 72.14 | 71.38 | 62 | 59.91 |
-| startup_current | uA | 19.74 | 14.71 | 19.53 | 20.63 | 27.53 |
-| startup_time | ns | 174 | 189.5 | 155.8 | 168.3 | 128.3 |
-| pole_codes | MHz | 86.53 | 87.66 | 73.18 | 101.8 | 84.13 |
-| wake_cm | mV | 4.479 | 2.029 | 6.843 | 8.644 | 2.769 |
-| chain_settled | dB | 0.005165 | 0.0006557 | 0.003943 | 0.006766 | 0.01292 |
+| Row | Unit | Netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| gain_range | dB | core extracted | 16.75 | 16.74 | 16.79 | 16.69 | 16.57 |
+| gain_monotonic | dB | core extracted | 0.5334 | 0.5343 | 0.5331 | 0.5322 | 0.5184 |
+| gain_step | dB | core extracted | 0.5546 | 0.5621 | 0.5633 | 0.5478 | 0.5552 |
+| pole | MHz | core extracted | 9.525 | 7.896 | 7.632 | 12.77 | 12.61 |
+| im3 | dBc | core extracted | -64.64 | -68.49 | -61.7 | -66.38 | -56.73 |
+| gm_corners | mS | core extracted | 4.072 | 3.841 | 3.646 | 4.496 | 4.151 |
+| wakeup | ns | core extracted | 435.1 | 595.6 | 489.6 | 454.1 | 475.1 |
+| offset | % | core extracted | -2.806 |  |  |  |  |
+| power | mW | core extracted | 10.9 |  |  |  |  |
+| im3_stretch | dBc | core extracted | -64.64 | -68.49 | -61.7 | -66.38 | -56.73 |
+| noise_100mhz | dBc/Hz | core extracted | -153 | -153.1 | -152.6 | -153.3 | -152.7 |
+| function_tt | mS | core extracted | 4.072 |  |  |  |  |
+| pm_opamp | deg | core extracted | 89.7 | 93.09 | 91.8 | 87.26 | 88.9 |
+| pm_cmfb | deg | core extracted | 71.12 | 75.3 | 74.27 | 66.79 | 67.41 |
+| startup_current | uA | schematic | 19.74 | 14.71 | 19.53 | 20.63 | 27.53 |
+| startup_time | ns | schematic | 174 | 188.5 | 155.6 | 167.6 | 127.8 |
+| pole_stopband | dB | core extracted | 19.63 | 20.34 | 20.14 | 18.57 | 18.49 |
+| wake_cm | mV | core extracted | 2.429 | 0.1052 | 15.37 | 9.635 | 12.52 |
+| chain_settled | dB | core extracted | 0.007271 | 0.001589 | 0.007306 | 0.006537 | 0.008648 |
 
-The table is printed by `tools/corner_table.py` from the values of a `signoff run signoff/txmod.toml` of all five
-corners on the schematic.
+The table is printed by `tools/corner_table.py` from the values of a `signoff run signoff/txmod.toml`
+of all five corners with the core extracted (the start-up rows hold tx_bias alone, a schematic).
 offset is three sigma of 50 seeded mismatch samples at tt, and power is at tt only, as the
-specification asks. pole_codes, wake_cm and chain_settled are our own rows. noise_100mhz is an
+specification asks. pole is the code (0 or 31) furthest from 10 MHz. pole_stopband, wake_cm and
+chain_settled are our own rows. noise_100mhz is an
 estimate from .noise of the baseband path, because ngspice has no periodic noise analysis.
 
 ## Typical operating point at tt
 
-Read from a .op of the static bench fixture (benches/tb_static.sp) at tt on the schematic, and from the startup and gain benches of `make typical`.
+Read from a .op of the pole bench (benches/tb_static.sp) at tt on the schematic, and from the
+startup bench.
 
 | Item | Value |
 |---|---|
 | Reference current | 20 uA |
-| Opamp input pair | 0.75 mA |
-| Output stage | 0.4 mA a side |
-| Mirror copies (K = 5) | 2.0 mA a side into the quad |
+| Opamp tail | 0.96 mA |
+| Output stage (M3/M4) | 1.05 mA a side |
+| Compensation followers | 0.35 mA a side |
+| Mirror copies (K = 2) | about 2.1 mA a side into the quad |
 | Output common mode | 0.35 V |
-| RL at code 31 / code 0 | 1.1 kOhm / 68 kOhm |
-| Output-node shunt Gsh | about 230 uS a side (gain bench), 265 uS assumed in the RL table |
+| RL at code 31 / code 0 | 302 Ohm / 3.64 kOhm (the table of tools/gen_rl_array.py at tt) |
+| Output-node shunt Gsh | 488 uS a side at tt, 427 uS at ss_hot (pole bench, codes 0 and 31) |

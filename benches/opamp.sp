@@ -22,8 +22,8 @@ Rcpa gcp vcp 265k
 Vcn vcn 0 0.5
 
 * output stage and loads
-Xm3 outp gp 0 0 sg13_lv_nmos w=200u l=1.3u ng=20
-Xm4 outn gn 0 0 sg13_lv_nmos w=200u l=1.3u ng=20
+Xm3 outp gp 0 0 sg13_lv_nmos w=300u l=1.3u ng=30
+Xm4 outn gn 0 0 sg13_lv_nmos w=300u l=1.3u ng=30
 Vcm cm 0 0.35
 Rlp outp cm 1k
 Rln outn cm 1k

@@ -204,7 +204,7 @@ Cases found while building the revision
      - Held as a risk. The switches have fingers of at most 5 um and the range is 16.7 dB, which
        raises G_side(0). At ff_cold, extracted, an .ac of the pole bench reads about 1.6 pF on each
        output at code 0 against 0.95 pF at code 31, and the code-0 current pole lies about 2.5% above
-       the output voltage's pole. The stopband row still reads at least 17.9 dB.
+       the output voltage's pole. The stopband row still reads at least 18.5 dB.
    * - N2
      - The input pair puts about 1 pF on each summing node, against the 0.6 pF that
        Rf·Cf·(1/Rin + 1/Roff) would balance, so the loop gain lags by several degrees near the pole

@@ -27,20 +27,21 @@ outn have the same riser lengths and load alike.
 | th0 to th30 | bottom edge, Metal2 |
 | vss | substrate tap rail above the th pins, Metal1 |
 
-Extracted at tt with the table of this revision (`signoff run signoff/tx_rl_array.toml`):
+Extracted with the 16.7 dB table, from the `signoff run signoff/tx_rl_array.toml` of CI (tt unless
+the row says otherwise):
 
 | Figure | Value |
 |---|---|
-| Size | 149.4 um by 75.9 um (11,337 um²) |
-| Bus capacitance, each to vss | 25.8 fF (outp), 25.7 fF (outn) |
-| Bus capacitance, outp to outn | 13.5 fF |
-| Load on each output at code 31, 10 MHz | 113 fF, outp and outn within 0.5% |
-| Load on each output at code 0, 10 MHz | 725 fF (outp), 700 fF (outn) |
-| Largest gain step | 0.57 to 0.61 dB over the three corners |
+| Area | 10,862 um² |
+| Load on each output at code 31, 10 MHz | 114.2 fF (outp), 113.8 fF (outn) |
+| Load on each output at code 0, 10 MHz | 694 fF (outp), 669 fF (outn) |
+| Largest gain step | 0.53 to 0.57 dB over tt, ss_cold and ff_hot |
+| Gain range (with the bench's fixed Gsh of 488 uS) | 16.40 to 17.08 dB over the three corners |
 
 At code 0 every switch is open, so each midpoint follows its output and the switch's own
 capacitance (junctions, and the coupling between its interleaved source and drain strips) loads
-the outputs. The schematic with its estimated wire load reads 519 fF and 544 fF there.
+the outputs. The schematic alone reads 450 fF and 475 fF there
+(`signoff sim signoff/tx_rl_array.toml rl_array --corner tt --schematic`).
 
 ## tx_mirror
 

@@ -322,8 +322,8 @@ def wake(folder):
     figure("cm_error_mv", abs(common - 0.35) * 1e3)
 
 
-def gain(folder):
-    data = load(os.path.join(folder, "gain.txt"))
+def gain_table(data):
+    """Static gain of every code, from the +-100 mV steps that the gain deck holds at each."""
     t = column(data, "time")
     current = column(data, "iout")
     first, period = 1100e-9, 400e-9
@@ -333,6 +333,11 @@ def gain(folder):
         high = average(t, current, start, start + 50e-9)
         low = average(t, current, start + 200e-9, start + 250e-9)
         gains.append(abs(high - low) / 0.2)
+    return gains
+
+
+def gain(folder):
+    gains = gain_table(load(os.path.join(folder, "gain.txt")))
     span, smallest, largest = gain_steps(gains)
     figure("range_db", span)
     figure("min_step_db", smallest)

@@ -24,14 +24,7 @@ def run_folder(bench):
 
 
 def gain_plot():
-    data = measure.load(os.path.join(run_folder("gain"), "gain.txt"))
-    t, current = data["time"], data["iout"]
-    gains = []
-    for code in range(32):
-        start = 1100e-9 + code * 400e-9 + 150e-9
-        high = measure.average(t, current, start, start + 50e-9)
-        low = measure.average(t, current, start + 200e-9, start + 250e-9)
-        gains.append(abs(high - low) / 0.2)
+    gains = measure.gain_table(measure.load(os.path.join(run_folder("gain"), "gain.txt")))
     level = 20 * np.log10(np.array(gains) / gains[-1])
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     axis.plot(range(32), level, "o-", markersize=3)

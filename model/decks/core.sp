@@ -1,0 +1,59 @@
+model core: small-signal conversion at codes 31 and 0, static currents at +-200 mV, quad static
+.include $ROOT/cells/tx_core.spice
+.include $ROOT/benches/tb_lo_driver.sp
+.include $ROOT/benches/tb_tank.sp
+.include $ROOT/benches/tb_txmod.sp
+.include $ROOT/benches/tb_static.sp
+
+Vdd vdd 0 {vdd}
+Vlo vdd_lo 0 {vdd_lo}
+Vdacp dacp 0 dc 0.5 ac 0.5
+Vdacn dacn 0 dc 0.5 ac -0.5
+Vth thv 0 {vdd}
+xs vdd vdd_lo 0 dacp dacn thv tb_static
+
+.control
+save v.xs.xdut.xtank.vrfp#branch v.xs.xdut.xtank.vrfn#branch xs.xdut.xcore.outp xs.xdut.xcore.outn
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+
+* the quad copies at +200 mV and -200 mV, code 31
+foreach case 1 -1
+  alter vdacp dc = 0.5 + $case * 0.1
+  alter vdacn dc = 0.5 - $case * 0.1
+  op
+  let rfp = i(v.xs.xdut.xtank.vrfp)
+  let rfn = i(v.xs.xdut.xtank.vrfn)
+  if $case = 1
+    echo "i_rfp_positive = $&rfp"
+    echo "i_rfn_positive = $&rfn"
+  else
+    echo "i_rfp_negative = $&rfp"
+    echo "i_rfn_negative = $&rfn"
+  end
+  destroy
+end
+alter vdacp dc = 0.5
+alter vdacn dc = 0.5
+
+* small signal at code 31, then code 0
+foreach code 31 0
+  if $code = 0
+    alter Vth dc = 0
+  end
+  op
+  let cm = (v(xs.xdut.xcore.outp) + v(xs.xdut.xcore.outn))/2
+  if abs(cm - 0.35) > 0.1
+    echo "operating point off, output common mode $&cm V"
+    quit 1
+  end
+  ac dec 50 100k 1g
+  let iout = (i(v.xs.xdut.xtank.vrfp) - i(v.xs.xdut.xtank.vrfn))/2
+  let ire = real(iout)
+  let iim = imag(iout)
+  wrdata core_ac{$code}.txt ire iim
+  destroy
+end
+.endc
+.end

@@ -84,4 +84,40 @@ The bench `sequence` (`benches/sequence.sp`) drives tb_control alone with a 40 M
 
 These runs were made with drivers of two inverters a line. With the present single inverter, `make typical` gives 72.25 ns, 372.34 ns and 922.25 ns for t_bias_ns, t_cmfb_ns and t_lo_ns at tt. cmfb_en follows bias_en by 300 ns and lo_en follows cmfb_en by 550 ns at every corner. The drops come in the order lo_en, cmfb_en, bias_en, 25 ns apart.
 
-A plain Icarus testbench, kept out of the repository, checked the logic further. It toggled the code between 15 and 16 2000 times with each bit moving at a random time within 20 ns and at a random clock phase. It then ran every pair of codes with the same skew, toggled en 3000 times at random intervals (many in mid-sequence) and checked reset. The sync stage caught 1035 mixed samples on the 15 to 16 steps, and th never showed a code other than the old or the new one, never moved more than one line on a one-step change and always stayed a thermometer code. The order rules held throughout, with at most one enable moving per clock. The worst en to bias_en delay was 74.999 ns with en 1 ps after an edge. With the agreement check removed from the decoder, the same testbench reported 1645 far codes.
+## Logic bench and reset test
+
+`benches/logic.sh` compiles and runs two Icarus testbenches and prints `failures` and
+`reset_unknowns`, which the sign-off judges as the bench `logic`. `benches/tb_logic.sv` wires
+tx_control to the real-number model (`model/tx_model.sv` with the package of the typical corner,
+`model/tx_model_params_tt.sv`) and checks on every clock that the enables keep their order, that
+ready equals lo_en, that th is a thermometer code and that i_rf is zero while lo_en is low. On top of
+that it runs these cases:
+
+| Case | What is checked |
+| --- | --- |
+| Release and drop, en at six phases of the clock | bias_en 50 to 75 ns after en, then 300 ns and 550 ns to cmfb_en and lo_en; the model's current starts after cmfb_en and is within 0.5 dB of final in under 1 us; drops 25 ns apart |
+| en falls in each count, short low pulses, 400 random toggles | the sequence carries on from the state reached |
+| en moving while rst_n is low | nothing rises until reset is released, then the sequence runs in order |
+| Codes 0 to 31 up and down, and jumps | th moves 75 to 100 ns after the pins in one step, gm_static of the model matches the fitted table |
+| Code changes with lo_en high | no enable moves |
+| 15 to 16 and back with skewed bits (16 directed, 400 random) | th is the old or the new code on every clock, gm_static stays between them |
+
+`benches/tb_reset.sv` holds rst_n low for 40 clocks while en and the gain pins take X, Z and random
+values, then releases it with known inputs and counts every X or Z output bit on 180 clock edges.
+
+Both print 0 on this RTL (`make logic`). With the agreement check removed from the decoder, which is
+the planted fault `tests/faults/gain_agreement_dropped.patch`, the logic bench counts 735 failures.
+
+## Layout flow
+
+`flow/run.sh` takes tx_control through the stock OpenROAD flow of the ihp-sg13g2 platform at 40 MHz
+into `build/flow` and prints `violations`, `setup_slack_ns` and `hold_slack_ns`, the sign-off bench
+`flow`. The flow repairs at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners together, with
+a 5% derate in the SDC (`flow/tx_control.sdc`) and a hold margin of 0.2 ns. The script then opens the
+routed design once for each corner with that corner's Liberty alone and the flow's SPEF, and
+`tools/flow_figures.py` takes the worst slack of the two and adds the antenna violations to the
+detailed router's DRC count. Pins sit on the top and bottom edges only, because a clock pin beside
+the power ring's via stack cost the router about 100 s of repair.
+
+One run of `make flow` gave no violation, a setup slack of 18.13 ns (slow corner) and a hold slack
+of 0.199 ns (fast corner). The flow takes about 2 minutes.

@@ -1,0 +1,3 @@
+# Platform set-up with a layer adjustment of 0.3 in place of 0.05
+source $::env(PLATFORM_DIR)/fastroute.tcl
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3

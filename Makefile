@@ -74,6 +74,27 @@ eta_study: deps
 rl_array:
 	$(PYTHON) tools/gen_rl_array.py cells/tx_rl_array.spice
 
+# model package of the typical corner, fitted from the block runs, for the logic bench
+.PHONY: model_params model_records logic flow
+model_params: deps rtl extracted
+	signoff sim signoff/txmod.toml model_fit --corner tt --out build/model_params
+	@test -s build/model_params/spec/model_fit/tt/tx_model_params.sv \
+		|| { echo "model_params: the fit wrote no package"; exit 1; }
+	cp build/model_params/spec/model_fit/tt/tx_model_params.sv model/tx_model_params_tt.sv
+
+# records of the model too long for CI, beside the transistor runs of every corner, into
+# doc/model_records.md and two plots
+model_records: deps rtl extracted
+	signoff sim signoff/txmod.toml model im3 gain pole -j 8 --out build/model_records
+	$(PYTHON) tools/model_records.py build/model_records
+
+# logic bench and reset test, and the stock flow of tx_control, as the sign-off runs them
+logic:
+	bash benches/logic.sh
+
+flow:
+	bash flow/run.sh
+
 # every layout script writes build/layout/CELL.gds with the kit's PCells
 # LAYOUTS=layout/tx_rl_array.py draws one.
 KLAYOUT ?= klayout

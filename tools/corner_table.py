@@ -7,9 +7,21 @@ import sys
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
-# The start-up bench holds tx_bias alone, which stays a schematic. Every other bench holds the core,
-# whose opamp, CMFB, mirror and RL array come from their extracted layouts.
-SCHEMATIC_ONLY = {"startup_current", "startup_time"}
+# The start-up bench holds tx_bias alone, which stays a schematic. The model rows set the fitted
+# model against blocks and a chain of the core, and the logic rows are RTL and the routed flow.
+# Every other bench holds the core, whose opamp, CMFB, mirror and RL array come from their
+# extracted layouts.
+NETLISTS = {
+    "startup_current": "schematic",
+    "startup_time": "schematic",
+    "model_gm": "model, core extracted",
+    "model_pole": "model, core extracted",
+    "logic_bench": "RTL",
+    "logic_reset": "RTL",
+    "flow_violations": "routed layout",
+    "flow_setup": "routed layout",
+    "flow_hold": "routed layout",
+}
 
 
 def main(path):
@@ -36,7 +48,7 @@ def main(path):
     print("|---|---|---|" + "---|" * len(CORNERS))
     for name in order:
         cells = [rows[name].get(corner, "") for corner in CORNERS]
-        netlist = "schematic" if name in SCHEMATIC_ONLY else "core extracted"
+        netlist = NETLISTS.get(name, "core extracted")
         print(f"| {name} | {rows[name]['unit']} | {netlist} | " + " | ".join(cells) + " |")
 
 

@@ -11,7 +11,7 @@ import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
-BENCHES = ["startup", "stab", "pole", "wake", "gain", "im3", "chain"]
+BENCHES = ["startup", "stab", "pole", "wake", "gain", "im3", "chain", "model"]
 MAIN = "signoff/txmod.toml"
 SIDE = "signoff/side/crossings.toml"
 
@@ -128,10 +128,11 @@ def typical_rows(path):
 
 TYPICAL_ONLY = typical_rows(MAIN)
 
-# The start-up bench holds tx_bias alone. Every other bench holds the whole core, whose opamp,
+# The start-up bench holds tx_bias alone, and the model bench sets the fitted model against a chain
+# of the core. Every other bench holds the whole core, whose opamp,
 # CMFB, mirror and RL array come from their extracted layouts, while signoff calls the mixed
 # netlist a schematic.
-NETLIST = {"startup": "schematic (tx_bias)"}
+NETLIST = {"startup": "schematic (tx_bias)", "model": "model against the core extracted"}
 CORE = "core extracted, tx_bias, tx_feedback and tx_quad schematic"
 
 

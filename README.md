@@ -24,22 +24,28 @@ power-down to full conversion gain in under 1 us.
 Every analog block is a hand-written SPICE subcircuit in `cells/` on the kit's sg13_lv devices,
 rppd and cap_cmim. `tx_core` wires them. tx_opamp, tx_cmfb, tx_mirror and tx_rl_array are drawn
 by one KLayout script each in `layout/`, from the kit's parametric cells, and are simulated from
-their extracted layouts. tx_bias, tx_feedback and tx_quad stay schematics with estimated wire loads. The logic is in `rtl/` and runs inside the ngspice
-benches through d_cosim with Icarus. The benches are plain ngspice decks in `benches/`, and
-`benches/measure.py` turns the vectors they write into figures.
+their extracted layouts. tx_bias, tx_feedback and tx_quad stay schematics with estimated wire
+loads. The logic is in `rtl/` and runs inside the ngspice benches through d_cosim with Icarus. It
+also has its own Icarus testbench and reset test, and is routed by the stock OpenROAD flow
+(`flow/`). The benches are plain ngspice decks in `benches/`, and `benches/measure.py` turns the
+vectors they write into figures. `model/tx_model.sv` is a real-number model of the whole macro,
+whose parameters the model bench fits from block runs at each corner (`doc/model.md`).
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/txmod.toml` of the five corners (tt is
-27 C at 1.2 V, the others are slow or fast at -20 C or 85 C and 1.14 V or 1.26 V), printed by
-`tools/corner_table.py`. In that run tx_opamp, tx_cmfb, tx_mirror and tx_rl_array come from their
-extracted layouts (Magic, capacitance, fingers merged per schematic instance by `make extracted`),
-and tx_bias, tx_feedback and tx_quad from their schematics ("core extracted" in the table). The
-start-up rows hold tx_bias alone. signoff prints every row of such a mixed netlist as "on the
-schematic". The run ends `SIGNOFF OPEN`: every binding row is met, and what is open is listed in
-`signoff/pending` (the model, the logic bench, reset test and flow, and two planted faults that
-wait for them). The Gm of every corner lies within 1 dB of tt (`tools/gm_spread.py`: -0.96 dB at
-ss_hot). The crossings of the corners are in `doc/crossings.md`.
+Every figure below comes from the `signoff run signoff/txmod.toml` of one `bash .ci/run` on a
+fresh clone of commit 11e04fa (five corners: tt is 27 C at 1.2 V, the others are slow or fast at
+-20 C or 85 C and 1.14 V or 1.26 V), printed by `tools/corner_table.py`. In that run tx_opamp,
+tx_cmfb, tx_mirror and tx_rl_array come from their extracted layouts (Magic, capacitance, fingers
+merged per schematic instance by `make extracted`), and tx_bias, tx_feedback and tx_quad from
+their schematics ("core extracted" in the table). The start-up rows hold tx_bias alone. The model
+rows set the model fitted at each corner against a transistor chain of the same corner, and the
+logic and flow rows run once, so their figure stands in the tt column. signoff prints every row of
+a mixed netlist as "on the schematic". The run ends `SIGNOFF PASS`, with all three planted faults
+of the configuration caught, and each drawn block's own configuration also ends `SIGNOFF PASS`.
+The Gm of every corner lies within 1 dB of tt (`tools/gm_spread.py`: -0.96 dB at ss_hot). The
+crossings of the corners are in `doc/crossings.md`, where one own row, wake_cm at slow
+transistors with bcs passives and 85 C, is still missed and listed in `signoff/pending`.
 
 | Row | Unit | Netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -59,9 +65,16 @@ ss_hot). The crossings of the corners are in `doc/crossings.md`.
 | pm_cmfb | deg | core extracted | 71.12 | 75.3 | 74.27 | 66.79 | 67.41 |
 | startup_current | uA | schematic | 19.74 | 14.71 | 19.53 | 20.63 | 27.53 |
 | startup_time | ns | schematic | 174 | 188.5 | 155.6 | 167.6 | 127.8 |
+| model_gm | dB | model, core extracted | -0.002211 | -0.02288 | -0.009014 | -0.01057 | -0.004931 |
+| logic_bench |  | RTL | 0 |  |  |  |  |
+| logic_reset |  | RTL | 0 |  |  |  |  |
+| flow_violations |  | routed layout | 0 |  |  |  |  |
+| flow_setup | ns | routed layout | 18.13 |  |  |  |  |
+| flow_hold | ns | routed layout | 0.1986 |  |  |  |  |
 | pole_stopband | dB | core extracted | 19.63 | 20.34 | 20.14 | 18.57 | 18.49 |
 | wake_cm | mV | core extracted | 2.429 | 0.1052 | 15.37 | 9.635 | 12.52 |
 | chain_settled | dB | core extracted | 0.007271 | 0.001589 | 0.007306 | 0.006537 | 0.008648 |
+| model_pole | MHz | model, core extracted | 9.525 | 7.896 | 7.632 | 12.08 | 11.4 |
 
 | Row | Limit |
 |---|---|
@@ -75,7 +88,10 @@ ss_hot). The crossings of the corners are in `doc/crossings.md`.
 | noise_100mhz (stretch) | at most -145 dBc/Hz, an estimate from .noise |
 | pm_opamp, pm_cmfb | at least 55 deg, at least 45 deg, worst of 32 codes |
 | startup_current, startup_time | at least 5 uA, at most 500 ns |
-| pole_stopband, wake_cm, chain_settled (our own) | at least 13 dB at 100 MHz, code 0; within 30 mV of 0.35 V; at most 0.05 dB |
+| model_gm | model within 0.5 dB of the transistor chain, Gm at code 31 |
+| logic_bench, logic_reset | no failure, no unknown output after reset |
+| flow_violations, flow_setup, flow_hold | no violation after routing, slack at least 0 ns at slow and fast with 5% derate |
+| pole_stopband, wake_cm, chain_settled, model_pole (our own) | at least 13 dB at 100 MHz, code 0; within 30 mV of 0.35 V; at most 0.05 dB; 7 to 13 MHz |
 
 ![gain against code](doc/plots/gain_code.png) ![mirrored current against frequency](doc/plots/pole.png)
 
@@ -94,7 +110,8 @@ arrangement is described in `layout/README.md`.
 ## Use
 
 Two commands do all the set-up on a fresh machine with the chip tools (ngspice 45, Icarus,
-KLayout, Magic and Netgen, the ihp-sg13g2 kit under `$PDK_ROOT` and `signoff`):
+KLayout, Magic and Netgen, OpenROAD-flow-scripts under `$FLOW_HOME`, the ihp-sg13g2 kit under
+`$PDK_ROOT` and `signoff`):
 
 | Command | What it does |
 |---|---|
@@ -111,6 +128,9 @@ Other targets:
 | `make crossings` | every bench with a binding row at the six crossings, into `doc/crossings.md` (outside CI) |
 | `make eta_study` | the runs behind the explanation of eta in `doc/quad.md` (outside CI) |
 | `make rl_array` | writes `cells/tx_rl_array.spice` from `tools/gen_rl_array.py` |
+| `make logic`, `make flow` | the logic bench and reset test, and the stock OpenROAD flow of tx_control into `build/flow` |
+| `make model_params` | fits the model at tt and writes `model/tx_model_params_tt.sv`, the package that the logic bench uses |
+| `make model_records` | the model's upconverted two-tone and 32-code sweep at every corner beside the transistor runs, into `doc/model_records.md` (outside CI) |
 
 `bash .ci/run` is what CI runs: it installs the Python packages, builds the logic, draws and
 extracts the layouts, runs `make test`, then `signoff run` on each configuration in `signoff/`,
@@ -136,8 +156,10 @@ alone. The planted layout fault sits in `signoff/tx_rl_array.toml`. Only a last 
 | `cells/` | one subcircuit a block, and `tx_core` |
 | `layout/` | one KLayout script a drawn block |
 | `rtl/` | tx_sequencer, tx_gain_decoder, tx_control |
+| `model/` | real-number model `tx_model.sv`, its testbench, the fit (`fit.py`), the model bench (`bench.py`) and the block decks it runs |
+| `flow/` | ORFS configuration, SDC and script of tx_control |
 | `benches/` | ngspice decks, bench-only parts (`tb_*`), `measure.py` |
 | `signoff/` | configuration, locked limits, pending list |
-| `tests/` | tests of the measurements, their cases, planted faults |
+| `tests/` | tests of the measurements, the fit and the model, their cases, planted faults |
 | `tools/` | generator of the RL table, finger merge of the extractions, Gm spread check, crossings runner, generator of the probed core of the stab bench, table printers, plots |
 | `doc/` | design notes, design review, notes on design failures |

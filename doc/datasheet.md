@@ -2,10 +2,26 @@
 
 txmod is the I-channel transmit modulator of a 5 to 6 GHz WLAN transceiver in IHP SG13G2. A
 400 mV peak differential baseband input is filtered by one pole at 10 MHz, scaled by a 5-bit gain
-code and delivered as a 5.5 GHz current into a 250 Ohm tank. It wakes from power-down to full
-conversion gain in under 1 us. The opamp, CMFB, mirror and RL array are drawn, and every figure
-below is simulated with those four blocks extracted from their layouts and the bias, feedback
-network and quad as schematics.
+code over 16.7 dB and delivered as a 5.5 GHz current into a 250 Ohm tank. One feedback stage does
+all three: a folded-cascode opamp with Rf and Cf sets the pole, its class-A output devices drive a
+bridge of rppd resistors RL under the gain code, and their current is copied twice into a
+double-balanced quad. It wakes from power-down to full conversion gain in under 1 us, under a small
+sequencer clocked from the 40 MHz reference.
+
+```
+ bbp/bbn ──► tx_feedback ──► tx_opamp ──gp/gn──► tx_mirror ──mp/mn──► tx_quad ──rfp/rfn──► tank
+ (DAC,50Ω)   Rin Rf‖Cf Roff   folded cascode     M3/M4 ─► outp/outn    M5/M6 (×2)   ▲ lop/lon
+                  ▲            PMOS input          │                      ▲           │
+                  └──── outp/outn ◄────────────────┴─► tx_rl_array ◄─ th[30:0]       LO driver
+                                   tx_cmfb (outp/outn ─► cmc)          ▲             ▲ lo_en
+ en, clk, rst_n, gain[4:0] ──► tx_control ── bias_en, cmfb_en, th[30:0], lo_en, ready
+                               tx_bias (beta multiplier, start-up, power-down) ──► every block
+```
+
+The opamp, CMFB, mirror and RL array are drawn from the kit's parametric cells, and every analog
+figure below is simulated with those four blocks extracted from their layouts and the bias,
+feedback network and quad as schematics. `model/tx_model.sv` is the real-number model of the
+whole macro (`doc/model.md`).
 
 ## Pins of tx_core
 
@@ -19,8 +35,23 @@ network and quad as schematics.
 | cmfb_en | in | output stage on, output clamp released |
 | th[30:0] | in | thermometer gain code, th[k] high when the code is above k |
 
-tx_control drives bias_en, cmfb_en and th[30:0], and gives lo_en and ready to the LO source and
-the host. Its pins are in `doc/control.md`.
+## Pins of tx_control
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | in | 40 MHz reference clock |
+| rst_n | in | asynchronous reset, active low |
+| en | in | modulator enable, asynchronous to clk |
+| gain[4:0] | in | gain code 0 to 31, asynchronous to clk |
+| bias_en, cmfb_en | out | to tx_core |
+| lo_en | out | to the LO source, which parks both phases high while it is low |
+| ready | out | full conversion gain, equal to lo_en |
+| th[30:0] | out | to tx_core |
+
+After en rises, bias_en follows in 50 to 75 ns, cmfb_en 300 ns later and lo_en with ready 550 ns
+after that. On en low they drop in the reverse order, one a clock. A new gain code reaches th 75
+to 100 ns after the pins, and only once two successive samples agree. `doc/control.md` has the
+details.
 
 ## Operating conditions
 
@@ -52,16 +83,70 @@ the host. Its pins are in `doc/control.md`.
 | pm_cmfb | deg | core extracted | 71.12 | 75.3 | 74.27 | 66.79 | 67.41 |
 | startup_current | uA | schematic | 19.74 | 14.71 | 19.53 | 20.63 | 27.53 |
 | startup_time | ns | schematic | 174 | 188.5 | 155.6 | 167.6 | 127.8 |
+| model_gm | dB | model, core extracted | -0.002211 | -0.02288 | -0.009014 | -0.01057 | -0.004931 |
+| logic_bench |  | RTL | 0 |  |  |  |  |
+| logic_reset |  | RTL | 0 |  |  |  |  |
+| flow_violations |  | routed layout | 0 |  |  |  |  |
+| flow_setup | ns | routed layout | 18.13 |  |  |  |  |
+| flow_hold | ns | routed layout | 0.1986 |  |  |  |  |
 | pole_stopband | dB | core extracted | 19.63 | 20.34 | 20.14 | 18.57 | 18.49 |
 | wake_cm | mV | core extracted | 2.429 | 0.1052 | 15.37 | 9.635 | 12.52 |
 | chain_settled | dB | core extracted | 0.007271 | 0.001589 | 0.007306 | 0.006537 | 0.008648 |
+| model_pole | MHz | model, core extracted | 9.525 | 7.896 | 7.632 | 12.08 | 11.4 |
 
-The table is printed by `tools/corner_table.py` from the values of a `signoff run signoff/txmod.toml`
-of all five corners with the core extracted (the start-up rows hold tx_bias alone, a schematic).
+The table is printed by `tools/corner_table.py` from the values of the `signoff run
+signoff/txmod.toml` in one `bash .ci/run` on a fresh clone of commit 11e04fa, which ended
+`SIGNOFF PASS`. The analog rows hold the core with the opamp, CMFB, mirror and RL array extracted
+from their layouts ("core extracted"), and the start-up rows hold tx_bias alone, a schematic.
+model_gm is the model fitted at each corner against a transistor chain at code 31 of the same
+corner, and model_pole is the model's fitted pole. The logic rows come from Icarus on the RTL and
+the flow rows from the routed tx_control, each run once, so their figure stands in the tt column.
 offset is three sigma of 50 seeded mismatch samples at tt, and power is at tt only, as the
-specification asks. pole is the code (0 or 31) furthest from 10 MHz. pole_stopband, wake_cm and
-chain_settled are our own rows. noise_100mhz is an
-estimate from .noise of the baseband path, because ngspice has no periodic noise analysis.
+specification asks. pole is the code (0 or 31) furthest from 10 MHz. pole_stopband, wake_cm,
+chain_settled and model_pole are our own rows. noise_100mhz is an estimate from .noise of the
+baseband path, because ngspice has no periodic noise analysis.
+
+## Curves
+
+![gain against code](plots/gain_code.png) ![mirrored current against frequency](plots/pole.png)
+
+![wake-up](plots/wake.png) ![two-tone of the model](plots/model_twotone.png)
+
+The gain, pole and wake-up curves come from `make typical` at tt with the core extracted, drawn
+by `make plots` (`tools/plot_curves.py`). The two-tone spectrum comes from the model fitted at tt,
+upconverted by its LO, drawn by `make model_records` (`tools/model_records.py`). Its third-order
+products sit at -69.8 dBc, where the im3 bench reads -69.3 dBc on the transistors at code 31.
+
+## Model
+
+The model carries the RL table with its shunt conductance, K and the closed-loop ratio, eta, one
+pole, a cubic term and the wake-up time constant. Each corner's parameters are fitted by the model
+bench from block runs at that corner. One `make model_records` run gave:
+
+| Corner | Gm at code 31, model (mS) | Transistor chain (mS) | Error (dB) | Range, model / transistors (dB) |
+|---|---|---|---|---|
+| tt | 4.074 | 4.075 | -0.002 | 16.75 / 16.75 |
+| ss_cold | 3.821 | 3.831 | -0.023 | 16.77 / 16.74 |
+| ss_hot | 3.651 | 3.654 | -0.009 | 16.81 / 16.79 |
+| ff_cold | 4.495 | 4.500 | -0.011 | 16.69 / 16.69 |
+| ff_hot | 4.152 | 4.154 | -0.005 | 16.58 / 16.57 |
+
+![static gain of the model and the transistors](plots/model_sweep.png)
+
+The model holds one pole, fitted at code 31, so at code 0 it reads 0.6 to 1.2 MHz under the
+transistors. The two-tone and the code sweep of every corner are in `doc/model_records.md`.
+
+## Layout
+
+| tx_opamp (150 x 137 um) | tx_rl_array (146 x 74 um) |
+|---|---|
+| ![tx_opamp](plots/tx_opamp.png) | ![tx_rl_array](plots/tx_rl_array.png) |
+| tx_mirror (187 x 31 um) | tx_cmfb (105 x 53 um) |
+| ![tx_mirror](plots/tx_mirror.png) | ![tx_cmfb](plots/tx_cmfb.png) |
+
+The four drawn blocks take 0.043 mm² together, by their bounding boxes in the GDS of
+`make layout`. `layout/README.md` describes their arrangement. tx_control is routed by the stock
+flow (`make flow`) in its own block.
 
 ## Typical operating point at tt
 

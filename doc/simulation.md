@@ -22,7 +22,9 @@ ends in ngspice's transient fallback, which signoff notes. The pole bench fails 
 common mode of that .op is more than 0.1 V from 0.35 V, so a stuck state would not pass unseen.
 
 The chain and power benches set reltol to 1e-3 for their own run, because the LO edges set the
-time step there and the run time halves.
+time step there and the run time halves. The model bench's own chain does the same but holds the
+step to 2 ps, because with the step free to grow to 1 ns it read Gm 4% low
+(`doc/failures/model_chain_step.md`).
 
 The stab bench solves 128 operating points (four AC runs at each of 32 codes), and each one ends
 in gmin stepping. It sets `klu noopiter`, changes its probe sources with `alter` instead of
@@ -48,6 +50,15 @@ finger. The two netlists give the same operating point (the mirrored DC current 
 at codes 0 and 31 agrees to 0.03% at ff_cold), but not exactly the same pole: at ff_cold, code 0
 reads 12.73 MHz merged and 12.87 MHz per finger, with tx_opamp giving most of the difference. We have not isolated which part of the transistor model
 treats one device of N fingers differently from N separate fingers.
+
+## Command benches
+
+The benches model, model_fit, logic and flow are commands. `model/bench.py` writes each deck of
+`model/decks/` into its run folder behind the header and netlist that signoff gives it, with the
+deck's own `$ROOT` includes written out, because ngspice does not expand `$ROOT` in an included
+file (the d_cosim path of tb_control.sp then names a missing file and the logic never starts).
+It fails on a non-zero exit of ngspice, on any line of its log that starts with "error", and on a
+missing or unparsed figure. The logic and flow benches run once, with no_corners.
 
 ## Figures and where they come from
 

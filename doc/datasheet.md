@@ -133,7 +133,7 @@ bench from block runs at that corner. One `make model_records` run gave:
 
 ![static gain of the model and the transistors](plots/model_sweep.png)
 
-The model holds one pole, fitted at code 31, so at code 0 it reads 0.6 to 1.2 MHz under the
+The model holds one pole, fitted at code 31, so at code 0 it reads 0.4 to 1.2 MHz under the
 transistors. The two-tone and the code sweep of every corner are in `doc/model_records.md`.
 
 ## Layout

@@ -60,18 +60,25 @@ fitted pole to the window of the specification's pole row. The planted fault
 
 ## Results
 
-One `signoff sim signoff/txmod.toml model --corner tt` (core extracted) printed:
+The model bench at tt, from the `make model_records` run behind `doc/model_records.md` (core
+extracted), printed:
 
 | Figure | Value |
 |---|---|
 | Conversion Gm at code 31, model / transistor chain | 4.074 / 4.075 mS, -0.002 dB |
 | ETA | 1.266 |
-| F_POLE | 9.53 MHz |
-| G_SHUNT | 492 uS |
-| K_MIRROR, FEEDBACK_RATIO | 2.027, 0.3518 |
+| F_POLE | 9.53 MHz (the transistors read 10.15 MHz at code 0) |
+| G_SHUNT | 486 uS |
+| K_MIRROR | 2.047 |
+| FEEDBACK_RATIO, and Rf/Rin from the feedback deck | 0.3486, 0.3518 |
 | CUBIC_CODE31, CUBIC_CODE0 | 0.0114, 0.0206 per V² |
 | WAKE_DELAY, WAKE_TAU | 17.5 ns, 28.2 ns |
+| Gain range, model / gain bench | 16.76 / 16.75 dB |
 
-Every corner, with the two-tone and the 32-code sweep of the model beside the transistor runs, is
-in `doc/model_records.md` (`make model_records`). The model bench takes about 3.5 minutes a corner,
-of which the chain takes about one minute.
+Over the five corners the model lies within 0.023 dB of the chain, and within 0.027 dB at the six
+crossings (`doc/crossings.md`). At ff_hot the loop gain at code 31 holds the closed-loop ratio 5%
+under Rf/Rin (0.333), and WAKE_DELAY reads 0 because the rise is steeper at its foot than one
+pole. The model carries one pole, fitted at code 31, so it reads 0.4 to 1.2 MHz under the
+transistors at code 0. Every corner, with the two-tone and the 32-code sweep of the model beside
+the transistor runs, is in `doc/model_records.md`. The model bench takes about 3.5 minutes a
+corner, of which the chain takes about one minute.

@@ -50,11 +50,22 @@ def two_tone(folder, package, code):
     f_lo = TWO_TONE_PERIODS / record_s
     lines = spectrum_lines(t, signal, f_lo, record_s)
     levels = {offset: abs(value) for offset, value in lines.items()}
-    worst = max(20 * math.log10(levels[sign * product] / levels[sign * tone])
-                for sign in (1, -1) for product, tone in zip(PRODUCT_CYCLES, TONE_CYCLES))
-    sideband = max(abs(20 * math.log10(levels[cycles] / levels[-cycles])) for cycles in TONE_CYCLES)
+    worst, sideband = im3_and_sidebands(levels)
     os.remove(output)
     return {"im3_dbc": worst, "sideband_db": sideband, "levels": levels, "record_s": record_s}
+
+
+def im3_and_sidebands(levels):
+    """Worst third-order product against the tone beside it, and the worst upper-lower imbalance."""
+    needed = [sign * cycles for sign in (1, -1) for cycles in TONE_CYCLES + PRODUCT_CYCLES]
+    if any(offset not in levels for offset in needed):
+        raise RecordError("spectrum lacks a tone or a product")
+    if any(levels[sign * cycles] <= 0 for sign in (1, -1) for cycles in TONE_CYCLES):
+        raise RecordError("a tone is missing")
+    worst = max(20 * math.log10(max(levels[sign * product], 1e-30) / levels[sign * tone])
+                for sign in (1, -1) for product, tone in zip(PRODUCT_CYCLES, TONE_CYCLES))
+    sideband = max(abs(20 * math.log10(levels[cycles] / levels[-cycles])) for cycles in TONE_CYCLES)
+    return worst, sideband
 
 
 def code_sweep(folder, package):

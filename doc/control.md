@@ -105,8 +105,9 @@ that it runs these cases:
 `benches/tb_reset.sv` holds rst_n low for 40 clocks while en and the gain pins take X, Z and random
 values, then releases it with known inputs and counts every X or Z output bit on 180 clock edges.
 
-Both print 0 on this RTL (`make logic`). With the agreement check removed from the decoder, which is
-the planted fault `tests/faults/gain_agreement_dropped.patch`, the logic bench counts 735 failures.
+In the sign-off of the final CI run (`bash .ci/run` on a fresh clone of fe2d35a) both print 0. With
+the agreement check removed from the decoder, which is the planted fault
+`tests/faults/gain_agreement_dropped.patch`, the logic bench of that run counts 735 failures.
 
 ## Layout flow
 
@@ -116,8 +117,8 @@ into `build/flow` and prints `violations`, `setup_slack_ns` and `hold_slack_ns`,
 a 5% derate in the SDC (`flow/tx_control.sdc`) and a hold margin of 0.2 ns. The script then opens the
 routed design once for each corner with that corner's Liberty alone and the flow's SPEF, and
 `tools/flow_figures.py` takes the worst slack of the two and adds the antenna violations to the
-detailed router's DRC count. Pins sit on the top and bottom edges only, because a clock pin beside
-the power ring's via stack cost the router about 100 s of repair.
+detailed router's DRC count. Pins sit on the top and bottom edges only
+(`doc/failures/flow_clock_pin.md`).
 
-One run of `make flow` gave no violation, a setup slack of 18.13 ns (slow corner) and a hold slack
-of 0.199 ns (fast corner). The flow takes about 2 minutes.
+The flow bench of the same CI run gave no violation, a setup slack of 18.13 ns (slow corner) and a
+hold slack of 0.199 ns (fast corner). The flow takes about 2 minutes.

@@ -5,7 +5,7 @@ gain: conversion gain at every code through tx_control, quad static, +-100 mV at
 .include $ROOT/benches/tb_txmod.sp
 .include $ROOT/benches/tb_control.sp
 .include $ROOT/benches/tb_system.sp
-.param ten=100n
+.param ten=110n
 .include $ROOT/benches/tb_bench_sources.sp
 
 * quad static

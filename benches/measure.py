@@ -188,8 +188,9 @@ def tian_loop_gain(vx1, ix1, vx2, ix2):
     return -1 / (1 - 1 / (2 * (ix1 * vx2 - vx1 * ix2) + vx1 + ix2))
 
 
-def phase_margin(frequency, gain):
-    """Phase margin at the first unity crossing, phase unwrapped from the lowest frequency."""
+def phase_margins(frequency, gain):
+    """Phase margin at every unity crossing of the loop gain, falling or rising, phase unwrapped
+    from the lowest frequency."""
     magnitude = np.abs(gain)
     if magnitude[0] <= 1:
         raise MeasureError("loop gain is below one at the lowest frequency")
@@ -198,14 +199,29 @@ def phase_margin(frequency, gain):
     # then reads a negative margin
     start = 0.0 if gain[0].real > 0 else -180.0
     phase -= 360 * round((phase[0] - start) / 360)
-    below = np.nonzero(magnitude <= 1)[0]
-    if len(below) == 0:
+    above = magnitude > 1
+    edges = np.nonzero(above[:-1] != above[1:])[0]
+    if len(edges) == 0:
         raise MeasureError("loop gain never falls to one")
-    k = below[0]
-    l0, l1 = math.log10(magnitude[k - 1]), math.log10(magnitude[k])
-    share = l0 / (l0 - l1)
-    crossing_phase = phase[k - 1] + share * (phase[k] - phase[k - 1])
-    return 180 + crossing_phase
+    margins = []
+    for k in edges:
+        l0, l1 = math.log10(magnitude[k]), math.log10(magnitude[k + 1])
+        share = l0 / (l0 - l1)
+        margins.append((180 + phase[k] + share * (phase[k + 1] - phase[k]),
+                        10 ** (math.log10(frequency[k]) + share * math.log10(frequency[k + 1] / frequency[k]))))
+    return margins
+
+
+def phase_margin(frequency, gain):
+    """Worst phase margin over the unity crossings."""
+    return min(margin for margin, _ in phase_margins(frequency, gain))
+
+
+def return_difference(frequency, gain):
+    """Smallest |1 + T| over the sweep, and the frequency where it occurs."""
+    distance = np.abs(1 + np.asarray(gain))
+    k = int(np.argmin(distance))
+    return float(distance[k]), float(frequency[k])
 
 
 def noise_dbc(density, full_scale):
@@ -218,12 +234,29 @@ def noise_dbc(density, full_scale):
 # benches
 
 TANK_OHM = 250.0
-FIRST_BURST_END = (5475 + 207) / 5.5e9
+OUTPUT_CM_V = 0.35
+OUTPUT_CM_BAND_V = 0.1
+
 
 def figure(name, value):
     if not math.isfinite(value):
         raise MeasureError(f"{name} is not finite")
     print(f"{name} = {value:.6g}")
+
+
+def scalar(data, name):
+    values = column(data, name)
+    if len(values) != 1:
+        raise MeasureError(f"{name} holds {len(values)} values, not one")
+    return float(values[0])
+
+
+def output_cm(outp, outn, where):
+    """Output common mode of an operating point, which must sit near 0.35 V."""
+    common = (float(outp) + float(outn)) / 2
+    if abs(common - OUTPUT_CM_V) > OUTPUT_CM_BAND_V:
+        raise MeasureError(f"{where}: output common mode {common:.3f} V, operating point off")
+    return common
 
 
 STARTUP_DOWN = 12e-6      # en falls, tdown of the startup deck
@@ -251,30 +284,94 @@ def startup(folder):
     figure("vbp_vcp_v", ends["vbp"] - ends["vcp"])
 
 
+# LO bursts of the chain and power decks
+# The windows end a little before each burst, because the driver and the tank lag the source.
+BURST_GUARD = 2e-9
+GM_WINDOW = 10e-9
+LO_SETTLE = 10e-9
+POWER_SETTLE = 20e-9
+POWER_PERIODS = 20
+
+
+def burst_times(folder, name, names):
+    times = load(os.path.join(folder, name))
+    values = {key: scalar(times, key) for key in ("lo_hz",) + names}
+    if values["lo_hz"] <= 0:
+        raise MeasureError("LO frequency is not positive")
+    return values
+
+
+def lo_room(t_lo, start, latest):
+    """lo_en must rise while the LO burst runs and early enough for the windows that follow."""
+    if not start <= t_lo <= latest:
+        raise MeasureError(f"lo_en at {t_lo * 1e9:.2f} ns, outside {start * 1e9:.2f} to {latest * 1e9:.2f} ns, "
+                           "where the LO bursts need it")
+
+
+def full_conversion(t, current, flo, start, stop, final, band_db=0.5):
+    """End of the last one-period window from start whose LO fundamental lies outside band_db of
+    final, or start."""
+    low, high = 10 ** (-band_db / 20), 10 ** (band_db / 20)
+    period = 1 / flo
+    settled = start
+    k = 0
+    while start + (k + 1) * period <= stop * (1 + 1e-12):
+        t0 = start + k * period
+        ratio = abs(phasor(t, current, flo, t0, t0 + period)) / final
+        if not low <= ratio <= high:
+            settled = t0 + period
+        k += 1
+    if k == 0:
+        raise MeasureError("no whole LO period between the burst start and the final window")
+    return settled
+
+
 def chain(folder):
     data = load(os.path.join(folder, "chain.txt"))
+    times = burst_times(folder, "chain_times.txt", ("burst1_start", "burst1_stop", "input_step", "burst2_start", "burst2_stop"))
+    flo = times["lo_hz"]
     t = column(data, "time")
+    t_en = crossing(t, column(data, "en"), 0.6)
     t_lo = crossing(t, column(data, "lo_en"), 0.6)
-    if t_lo + 30e-9 > FIRST_BURST_END:
-        raise MeasureError(f"lo_en at {t_lo * 1e9:.1f} ns, too late for the first burst")
-    flo = 5.5e9
-    windows = ((t_lo + 10e-9, 1310e-9), (t_lo + 20e-9, 1320e-9))
+    if not times["burst1_stop"] <= times["input_step"] < times["burst2_start"]:
+        raise MeasureError("the input step does not lie between the LO bursts")
+
+    # two 10 ns windows at the end of each burst, +200 mV in the first, -200 mV in the second
+    windows = []
+    for burst in ("burst1", "burst2"):
+        end = times[f"{burst}_stop"] - BURST_GUARD
+        if end - 2 * GM_WINDOW < times[f"{burst}_start"]:
+            raise MeasureError(f"{burst} is too short for its windows")
+        windows.append((end - 2 * GM_WINDOW, end - GM_WINDOW))
+    lo_room(t_lo, times["burst1_start"], windows[0][0] - LO_SETTLE)
 
     def gm(signal, scale):
         values = []
-        for start_p, start_n in windows:
-            positive = phasor(t, signal, flo, start_p, start_p + 10e-9)
-            negative = phasor(t, signal, flo, start_n, start_n + 10e-9)
+        for offset in (0, GM_WINDOW):
+            start_p, start_n = windows[0][0] + offset, windows[1][0] + offset
+            positive = phasor(t, signal, flo, start_p, start_p + GM_WINDOW)
+            negative = phasor(t, signal, flo, start_n, start_n + GM_WINDOW)
             values.append(gm_from_phasors(positive, negative, 0.4) * scale)
         return values
 
     # Gm is the current into the tank's 250 Ohm, from its differential voltage. The meters also
     # carry the reactive current of the quad's drain capacitance, so they read higher.
-    tank = gm(column(data, "vtank"), 1 / TANK_OHM)
+    vtank = column(data, "vtank")
+    tank = gm(vtank, 1 / TANK_OHM)
     meter = gm(column(data, "idiff"), 1.0)
     figure("gm_max_ms", tank[1] * 1e3)
     figure("drift_db", abs(20 * math.log10(tank[1] / tank[0])))
     figure("gm_meter_ms", meter[1] * 1e3)
+
+    # full conversion, en to the LO fundamental within 0.5 dB of the last +200 mV window
+    current = vtank / TANK_OHM
+    final_start = windows[0][0] + GM_WINDOW
+    final = abs(phasor(t, current, flo, final_start, final_start + GM_WINDOW))
+    if final == 0:
+        raise MeasureError("no LO fundamental in the last +200 mV window")
+    full = full_conversion(t, current, flo, times["burst1_start"], final_start + GM_WINDOW, final)
+    figure("t_full_ns", (full - t_en) * 1e9)
+    figure("t_lo_en_ns", (t_lo - t_en) * 1e9)
 
 
 def eta(folder):
@@ -297,15 +394,19 @@ def eta(folder):
 
 def power(folder):
     data = load(os.path.join(folder, "power.txt"))
+    times = burst_times(folder, "power_times.txt", ("burst_start", "burst_stop"))
     t = column(data, "time")
     t_lo = crossing(t, column(data, "lo_en"), 0.6)
-    start = t_lo + 20e-9
-    stop = start + 20 / 5.5e9
-    if stop > t[-1]:
-        raise MeasureError(f"lo_en at {t_lo * 1e9:.1f} ns leaves no 20 LO periods in the record")
+    stop = times["burst_stop"] - BURST_GUARD
+    start = stop - POWER_PERIODS / times["lo_hz"]
+    lo_room(t_lo, times["burst_start"], start - POWER_SETTLE)
     current = average(t, column(data, "isupply"), start, stop)
     supply = average(t, column(data, "vsupply"), start, stop)
     figure("p_mw", current * supply * 1e3)
+
+
+WAKE_QUIET_SHARE = 0.05
+WAKE_QUIET_WINDOW = 10e-9
 
 
 def wake(folder):
@@ -313,17 +414,39 @@ def wake(folder):
     t = column(data, "time")
     current = column(data, "iout")
     t_en = crossing(t, column(data, "en"), 0.6)
-    final = current[-1]
+    final = float(current[-1])
     if abs(final) < 1e-4:
         raise MeasureError("no mirrored current at the end of the run")
+
+    # a record that already carries its current before en would read a wake-up of zero
+    before = (t >= t_en - WAKE_QUIET_WINDOW) & (t <= t_en)
+    if not np.any(before):
+        raise MeasureError("no record just before en")
+    residual = float(np.max(np.abs(current[before])))
+    if residual >= WAKE_QUIET_SHARE * abs(final):
+        raise MeasureError(f"mirrored current {residual * 1e6:.1f} uA before en, "
+                           f"{100 * residual / abs(final):.1f}% of its final value")
     figure("t_wake_ns", (last_outside(t, current, final, 0.5, t_en) - t_en) * 1e9)
+
+    t_lo = crossing(t, column(data, "lo_en"), 0.6, after=t_en)
+    at_lo = float(np.interp(t_lo, t, current))
+    if at_lo * final <= 0:
+        raise MeasureError(f"mirrored current {at_lo * 1e6:.1f} uA at lo_en, not of the final sign")
+    figure("residual_lo_db", abs(20 * math.log10(at_lo / final)))
+
     common = (column(data, "outp")[-1] + column(data, "outn")[-1]) / 2
+    vcm = float(column(data, "vcm")[-1])
     figure("cm_end_v", common)
-    figure("cm_error_mv", abs(common - 0.35) * 1e3)
+    figure("cm_error_mv", abs(common - OUTPUT_CM_V) * 1e3)
+    figure("cmfb_error_mv", abs(common - vcm) * 1e3)
+    figure("vcm_error_mv", abs(vcm - OUTPUT_CM_V) * 1e3)
+
+
+GAIN_SIGN = 1
 
 
 def gain_table(data):
-    """Static gain of every code, from the +-100 mV steps that the gain deck holds at each."""
+    """Signed static gain of every code, from the +-100 mV steps that the gain deck holds at each."""
     t = column(data, "time")
     current = column(data, "iout")
     first, period = 1100e-9, 400e-9
@@ -332,12 +455,22 @@ def gain_table(data):
         start = first + code * period + 150e-9
         high = average(t, current, start, start + 50e-9)
         low = average(t, current, start + 200e-9, start + 250e-9)
-        gains.append(abs(high - low) / 0.2)
+        gains.append((high - low) / 0.2)
     return gains
+
+
+def gain_signs(gains):
+    """Every code must give the design's sign."""
+    # +100 mV on dacp raises the current into rfp, so (i_rfp - i_rfn)/2 is positive at tt
+    wrong = [code for code, value in enumerate(gains) if value * GAIN_SIGN <= 0]
+    if wrong:
+        raise MeasureError(f"gain of the wrong sign at codes {wrong}")
 
 
 def gain(folder):
     gains = gain_table(load(os.path.join(folder, "gain.txt")))
+    gain_signs(gains)
+    gains = [abs(value) for value in gains]
     span, smallest, largest = gain_steps(gains)
     figure("range_db", span)
     figure("min_step_db", smallest)
@@ -346,31 +479,69 @@ def gain(folder):
     figure("g31_ms", gains[31] * 1e3)
 
 
+IM3_TONES = (2e6, 2.5e6)
+TONE_BAND_DB = 1.0
+
+
 def im3(folder):
     worst = []
+    tone_errors = []
     for code in (31, 0):
         data = load(os.path.join(folder, f"im3_code{code}.txt"))
-        value = im3_dbc(column(data, "time"), column(data, "iout"), 1e-6, 5e-6, 2e6, 2.5e6)
+        t, current = column(data, "time"), column(data, "iout")
+        value = im3_dbc(t, current, 1e-6, 5e-6, *IM3_TONES)
         worst.append(value)
+
+        # each tone against the small-signal gain of the same operating point
+        small = load(os.path.join(folder, f"im3_ac_code{code}.txt"))
+        output_cm(scalar(small, "outp"), scalar(small, "outn"), f"code {code}")
+        for number, frequency in enumerate(IM3_TONES, start=1):
+            expected = abs(complex(scalar(small, f"tone{number}_re"), scalar(small, f"tone{number}_im")))
+            if expected == 0:
+                raise MeasureError(f"code {code}: no small-signal gain at {frequency / 1e6:g} MHz")
+            tone = abs(phasor(t, current, frequency, 1e-6, 5e-6))
+            error = 20 * math.log10(max(tone, 1e-30) / expected)
+            if abs(error) > TONE_BAND_DB:
+                raise MeasureError(f"code {code}: tone at {frequency / 1e6:g} MHz is {error:+.2f} dB "
+                                   "off its small-signal gain")
+            tone_errors.append(abs(error))
         figure(f"im3_code{code}_dbc", value)
     figure("im3_dbc", max(worst))
+    figure("tone_error_db", max(tone_errors))
 
 
 def offset(folder):
     data = load(os.path.join(folder, "offset.txt"))
-    zero, positive, negative = (float(column(data, name)[0]) for name in ("izero", "ipos", "ineg"))
+    for case in ("zero", "pos", "neg"):
+        output_cm(scalar(data, f"outp_{case}"), scalar(data, f"outn_{case}"), f"input {case}")
+    zero, positive, negative = (scalar(data, name) for name in ("izero", "ipos", "ineg"))
     figure("offset_pct", offset_pct(zero, positive, negative))
     figure("offset_ua", zero * 1e6)
     figure("full_scale_ma", (positive - negative) / 2 * 1e3)
 
 
-def stopband_db(frequency, magnitude, at):
-    """How far the magnitude at one frequency lies below its first point, in dB."""
-    if not frequency[0] < at <= frequency[-1]:
-        raise MeasureError(f"{at:.3g} Hz lies outside the sweep")
+def band_levels(frequency, magnitude, low, high):
+    """Levels in dB of the sweep from low to high, both ends interpolated on a log axis."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not frequency[0] < low < high <= frequency[-1] * (1 + 1e-9):
+        raise MeasureError(f"{low:.3g} to {high:.3g} Hz lies outside the sweep")
     level = 20 * np.log10(np.abs(magnitude))
-    value = np.interp(math.log10(at), np.log10(frequency), level)
-    return float(level[0] - value)
+    axis = np.log10(frequency)
+    inside = (frequency > low) & (frequency < high)
+    ends = np.interp([math.log10(low), math.log10(high)], axis, level)
+    return level[0], np.concatenate(([ends[0]], level[inside], [ends[1]]))
+
+
+def stopband_db(frequency, magnitude, low, high):
+    """Smallest attenuation below the first point from low to high, in dB."""
+    first, levels = band_levels(frequency, magnitude, low, high)
+    return float(first - levels.max())
+
+
+def peak_db(frequency, magnitude, low, high):
+    """Highest level from low to high against the level at low, in dB."""
+    _, levels = band_levels(frequency, magnitude, low, high)
+    return float(levels.max() - levels[0])
 
 
 def pole(folder):
@@ -380,36 +551,49 @@ def pole(folder):
         magnitude = np.hypot(column(data, "ire"), column(data, "iim"))
         found[code] = corner_frequency(column(data, "frequency"), magnitude) / 1e6
         if code == 0:
-            stop = stopband_db(column(data, "frequency"), magnitude, 100e6)
+            stop = stopband_db(column(data, "frequency"), magnitude, 100e6, 1e9)
+            peak = peak_db(column(data, "frequency"), magnitude, 100e6, 1e9)
     figure("f3db_mhz", max(found.values(), key=lambda value: abs(value - 10)))
     figure("f3db_code31_mhz", found[31])
     figure("f3db_code0_mhz", found[0])
     figure("stop0_db", stop)
+    figure("peak0_db", peak)
 
 
 def stab(folder):
-    worst = {}
+    margins = {}
+    returns = {}
     for loop in ("dm", "cm"):
-        margins = []
+        margins[loop] = []
+        returns[loop] = []
         for code in range(32):
+            if loop == "dm":
+                point = load(os.path.join(folder, f"stab_op_code{code}.txt"))
+                output_cm(scalar(point, "outp"), scalar(point, "outn"), f"code {code}")
             data = load(os.path.join(folder, f"stab_{loop}_code{code}.txt"))
             vx1 = column(data, "vx1re") + 1j * column(data, "vx1im")
             ix1 = column(data, "ix1re") + 1j * column(data, "ix1im")
             vx2 = column(data, "vx2re") + 1j * column(data, "vx2im")
             ix2 = column(data, "ix2re") + 1j * column(data, "ix2im")
             gain = tian_loop_gain(vx1, ix1, vx2, ix2)
-            margins.append((phase_margin(column(data, "frequency"), gain), code))
-        worst[loop] = min(margins)
-    figure("pm_dm_deg", worst["dm"][0])
-    figure("pm_cm_deg", worst["cm"][0])
-    figure("worst_dm_code", worst["dm"][1])
-    figure("worst_cm_code", worst["cm"][1])
+            frequency = column(data, "frequency")
+            margins[loop].append((phase_margin(frequency, gain), code))
+            returns[loop].append((return_difference(frequency, gain)[0], code))
+    for loop in ("dm", "cm"):
+        worst = min(margins[loop])
+        figure(f"pm_{loop}_deg", worst[0])
+        figure(f"worst_{loop}_code", worst[1])
+    for loop in ("dm", "cm"):
+        smallest = min(returns[loop])
+        figure(f"return_{loop}_min", smallest[0])
+        figure(f"return_{loop}_code", smallest[1])
 
 
 def noise(folder):
     data = load(os.path.join(folder, "noise.txt"))
-    density = float(column(data, "onoise")[0])
-    full = float(column(data, "full")[0])
+    output_cm(scalar(data, "outp"), scalar(data, "outn"), "noise")
+    density = scalar(data, "onoise")
+    full = scalar(data, "full")
     figure("n100_dbc", noise_dbc(density, full))
     figure("full_scale_ma", full * 1e3)
 

@@ -17,18 +17,31 @@ Hp np 0 v.xs.xdut.xtank.vrfp 0.5
 Hn nn 0 v.xs.xdut.xtank.vrfn 0.5
 .option sparse
 
+* Every named net of the core at its tt working point. Without them the .op at ss_cold failed gmin
+* and source stepping and ended in the transient fallback.
+.include $ROOT/benches/tb_static_nodeset.sp
+
 .control
-* low-frequency gain gives the full-scale current at 400 mV
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+
+* operating point
+op
+let outp = v(xs.xdut.xcore.outp)
+let outn = v(xs.xdut.xcore.outn)
+set point = $curplot
+
+* low-frequency gain gives the full-scale current at 400 mV
 ac lin 1 100k 100k
 let full = abs(v(np) - v(nn))*0.4
-set full = "$&full"
+set gain = $curplot
 noise v(np,nn) Vdacp lin 1 100meg 100meg
 setplot noise1
 let onoise = onoise_spectrum
-let full = $full
-wrdata noise.txt onoise full
+let full = {$gain}.full
+let outp = {$point}.outp
+let outn = {$point}.outn
+wrdata noise.txt onoise full outp outn
 .endc
 .end

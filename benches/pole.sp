@@ -12,6 +12,8 @@ Vdacn dacn 0 dc 0.5 ac -0.5
 Vth thv 0 {vdd}
 xs vdd vdd_lo 0 dacp dacn thv tb_static
 
+.include $ROOT/benches/tb_static_nodeset.sp
+
 .control
 save v.xs.xdut.xtank.vrfp#branch v.xs.xdut.xtank.vrfn#branch xs.xdut.xcore.outp xs.xdut.xcore.outn
 set wr_singlescale

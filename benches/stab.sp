@@ -6,11 +6,23 @@ stab: differential and common-mode loop gain by Tian probes, every code
 .include $ROOT/benches/tb_tank.sp
 
 * KLU solves the extracted blocks faster, and gmin stepping is where every operating point ends up.
-* Without a nodeset near the working point one code at ss_bcs_cold found no operating point at all.
+* The nodesets hold every named net of the core at its tt working point. With the block pins alone,
+* code 29 at ss_cold failed gmin and source stepping and ended in the transient fallback.
 .option klu noopiter
-.nodeset v(xcore.outp)=0.35 v(xcore.outn)=0.35 v(xcore.gp)=0.40 v(xcore.gn)=0.40 v(sump)=0.30 v(sumn)=0.30
-+ v(inp)=0.30 v(inn)=0.30 v(cmc)=0.45 v(cmci)=0.45 v(xcore.xamp.tail)=0.86 v(xcore.vbn)=0.52
-+ v(xcore.vbp)=0.45 v(xcore.vcm)=0.35
+.nodeset v(cmc)=0.523 v(cmci)=0.523 v(xcore.gn)=0.371 v(xcore.gp)=0.371 v(xcore.mn)=0.559
++ v(xcore.mp)=0.559 v(xcore.outn)=0.348 v(xcore.outp)=0.348 v(sumn)=0.299 v(inn)=0.299 v(sump)=0.299
++ v(inp)=0.299 v(xcore.vbn)=0.490 v(xcore.vbp)=0.545 v(xcore.vcm)=0.350 v(xcore.vcn)=0.744
++ v(xcore.vcp)=0.278 v(xcore.xamp.f1)=0.200 v(xcore.xamp.f2)=0.200 v(xcore.xamp.fo1)=0.805
++ v(xcore.xamp.fo2)=0.805 v(xcore.xamp.lb)=0.530 v(xcore.xamp.lg1)=0.530 v(xcore.xamp.lg2)=0.530
++ v(xcore.xamp.nref)=0.316 v(xcore.xamp.ntr)=0.334 v(xcore.xamp.ob)=0.744 v(xcore.xamp.r1)=0.530
++ v(xcore.xamp.r2)=0.530 v(xcore.xamp.rtail)=0.825 v(xcore.xamp.t1)=0.819 v(xcore.xamp.t2)=0.819
++ v(xcore.xamp.tail)=0.824 v(xcore.xamp.tb)=0.722 v(xcore.xamp.u1)=0.900 v(xcore.xamp.u2)=0.900
++ v(xcore.xamp.vcl)=0.571 v(xcore.xamp.xa)=0.192 v(xcore.xamp.xr)=0.201 v(xcore.xamp.z1)=0.805
++ v(xcore.xamp.z2)=0.805 v(xcore.xbias.cz)=0.350 v(xcore.xbias.gcn)=0.377 v(xcore.xbias.gcp)=0.701
++ v(xcore.xbias.nr)=0.141 v(xcore.xbias.o1)=0.319 v(xcore.xbias.o1a)=0.327 v(xcore.xbias.r1t)=1.195
++ v(xcore.xbias.su)=0.009 v(xcore.xbias.tail)=0.791 v(xcore.xbias.vref)=0.351
++ v(xcore.xbias.xv)=0.370 v(xcore.xcmfb.cm)=0.348 v(xcore.xcmfb.da)=0.499 v(xcore.xcmfb.db)=0.495
++ v(xcore.xcmfb.pb)=0.526 v(xcore.xcmfb.tail)=0.853
 
 Vdd vdd 0 {vdd}
 Vlo vdd_lo 0 {vdd_lo}
@@ -84,7 +96,13 @@ option numdgt=12
 foreach code 31 30 29 28 27 26 25 24 23 22 21 20 19 18 17 16 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
   alterparam code = $code
   reset
-  save sump cmc vpp#branch vpc#branch
+  save sump cmc vpp#branch vpc#branch xcore.outp xcore.outn
+
+  * operating point, whose output common mode shows a stuck state
+  op
+  let outp = v(xcore.outp)
+  let outn = v(xcore.outn)
+  wrdata stab_op_code{$code}.txt outp outn
 
   * differential loop, voltage then current injection
   alter vpp acmag = 1

@@ -7,7 +7,7 @@ module tb_logic;
 
     localparam real PERIOD      = 25ns;
     localparam int  CMFB_CYCLES = 12;
-    localparam int  LO_CYCLES   = 22;
+    localparam int  LO_CYCLES   = 20;
     localparam real LO_HALF     = 250ps;
     localparam real SETTLE_DB   = 0.5;
 

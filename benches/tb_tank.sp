@@ -11,5 +11,9 @@ ltankn vdd tankn 0.45n
 
 * 0.93 pF differential less the 68 fF that the quad drains add (0.136 pF on each drain)
 ctank tankp tankn 0.862p
-rtank tankp tankn 250
+
+* The 250 Ohm is split into halves with the midpoint on vdd, so the differential load stays the
+* same and the common mode, which otherwise rings with the drain capacitance near 20 GHz, is damped.
+rtankp tankp vdd 125
+rtankn tankn vdd 125
 .ends tb_tank

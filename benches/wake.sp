@@ -5,7 +5,7 @@ wake: enable to mirrored current within 0.5 dB, quad static, +200 mV DC
 .include $ROOT/benches/tb_txmod.sp
 .include $ROOT/benches/tb_control.sp
 .include $ROOT/benches/tb_system.sp
-.param ten=100n
+.param ten=110n
 .include $ROOT/benches/tb_bench_sources.sp
 
 * code 31 on the pins, quad static
@@ -26,15 +26,17 @@ Vdacn dacn 0 0.4
 xsys vdd vdd_lo 0 dacp dacn refclk rst_n en g0 g1 g2 g3 g4 lo_clk lo_clkb lo_drive lo_en ready tb_system
 
 .control
-save en v.xsys.xdut.xtank.vrfp#branch v.xsys.xdut.xtank.vrfn#branch xsys.xdut.xcore.outp xsys.xdut.xcore.outn
+save en lo_en v.xsys.xdut.xtank.vrfp#branch v.xsys.xdut.xtank.vrfn#branch xsys.xdut.xcore.outp xsys.xdut.xcore.outn xsys.xdut.xcore.vcm
 tran 1n 2.5u 0 2n
 let iout = (i(v.xsys.xdut.xtank.vrfp) - i(v.xsys.xdut.xtank.vrfn))/2
 let en = v(en)
 let outp = v(xsys.xdut.xcore.outp)
 let outn = v(xsys.xdut.xcore.outn)
+let lo_en = v(lo_en)
+let vcm = v(xsys.xdut.xcore.vcm)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata wake.txt iout en outp outn
+wrdata wake.txt iout en outp outn lo_en vcm
 .endc
 .end

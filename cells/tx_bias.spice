@@ -40,24 +40,28 @@ Xcp_rb vdd gcp vss rppd w=0.5u l=600u b=0  $ about 1.5 uA
 Xcp_ra gcp vcp vss rppd w=0.5u l=510u b=0  $ ratio sets vbp-vcp
 
 * vcm reference
-* vcm mixes vdd with the Vgs of a low-density NMOS. The Vgs term is higher in the slow
-* corners and makes up for their lower supply. This relies on slow silicon being paired with
-* 1.14 V and fast with 1.26 V, as in the signoff corners.
-Xx_src xv vbp vdd vdd sg13_lv_pmos w=1.25u l=2u  $ about 2.5 uA
-Xx_d xv xv vss vss sg13_lv_nmos w=1u l=1u  $ 2.5 uA/um
-Xsw_r1 r1t enb vdd vdd sg13_lv_pmos w=1u l=0.13u  $ divider off when disabled
-Xr1 r1t vref vss rppd w=1u l=1150u b=0  $ vdd weight
-Xr2 xv vref vss rppd w=1u l=620u b=0  $ Vgs weight
-Xr3 vref vss vss rppd w=1u l=458u b=0  $ ground weight
+* The buffer holds the tap f at Vsg(Xr_p) - Vgs(Xr_n) and vcm at 3.3 times f. Both thresholds
+* move together with process, and the density ratio of the two diodes cancels the drift of
+* their difference with temperature. Xr_n's current also flows in Xr_f1, and Xr_s adds a matching
+* term on the reference side. Both currents come from the same source units, so the two terms
+* cancel at every corner.
+Xr_ps x vbp vdd vdd sg13_lv_pmos w=1u l=4u m=3  $ 3 source units, about 3.4 uA
+Xr_s x xd vss rppd w=1u l=34u b=0  $ 3.3 times its drop offsets Xr_n's current in Xr_f1
+Xr_p vss vss xd xd sg13_lv_pmos w=8u l=0.3u m=2  $ 0.06 uA per square, short to track Xr_n over process
+Xr_ns u vbp vdd vdd sg13_lv_pmos w=1u l=4u  $ 1 source unit, about 1.1 uA
+Xr_n u u f vss sg13_lv_nmos w=1u l=1u m=5  $ 0.23 uA per square, five units for matching
+Xr_f1 vcm f vss rppd w=1u l=300u b=0  $ about 2.8 uA from vcm
+Xr_f2 f vss vss rppd w=1u l=131.2u b=0  $ gain, trimmed to centre vcm over the corners
+Xr_cf vcm u cap_cmim w=11.5e-6 l=11.5e-6  $ 0.2 pF, cancels the pole of Xr_n and the tap on the input gate
 
 * vcm buffer
 Xcm_tail tail vbp vdd vdd sg13_lv_pmos w=1u l=1u  $ 4 uA
-Xcm_in1 o1a vcm tail tail sg13_lv_pmos w=8u l=2u  $ feedback input
-Xcm_in2 o1 vref tail tail sg13_lv_pmos w=8u l=2u  $ reference input
-Xcm_ld1 o1a o1a vss vss sg13_lv_nmos w=2u l=2u  $ long for first-stage gain
-Xcm_ld2 o1 o1a vss vss sg13_lv_nmos w=2u l=2u  $ matches Xcm_ld1
-Xcm_sink vcm o1 vss vss sg13_lv_nmos w=2u l=2u m=17  $ 17 units of Xcm_ld1 against 34 uA, small systematic offset
-Xcm_src vcm vbp vdd vdd sg13_lv_pmos w=8.5u l=1u  $ 32 uA, 24 uA at ss_cold still covers a 20 uA load
+Xcm_in1 o1a u tail tail sg13_lv_pmos w=48u l=2u  $ wide for weak inversion, the gain of 3.3 eats loop gain
+Xcm_in2 o1 x tail tail sg13_lv_pmos w=48u l=2u  $ matches Xcm_in1
+Xcm_ld1 o1a o1a vss vss sg13_lv_nmos w=2u l=4u  $ long for first-stage gain
+Xcm_ld2 o1 o1a vss vss sg13_lv_nmos w=2u l=4u  $ matches Xcm_ld1
+Xcm_sink vcm o1 vss vss sg13_lv_nmos w=2u l=4u m=17  $ 17 units of Xcm_ld1 against 33 uA, small systematic offset
+Xcm_src vcm vbp vdd vdd sg13_lv_pmos w=9.5u l=1u  $ 36 uA, 27 uA at ss_cold keeps the 20 uA step under 5 mV
 Xcm_cc o1 cz cap_cmim w=18.3e-6 l=18.3e-6  $ 0.5 pF Miller
 Xcm_rz cz vcm vss rppd w=1u l=40u b=0  $ zero moved into the left half-plane
 

@@ -17,8 +17,16 @@ XMA da cm tail vdd sg13_lv_pmos w=40u l=1u ng=8         $ sense side, weak inver
 XMB db vcm tail vdd sg13_lv_pmos w=40u l=1u ng=8        $ reference side
 XMDA da da vss vss sg13_lv_nmos w=2u l=1u               $ diode load
 XMDB db db vss vss sg13_lv_nmos w=2u l=1u               $ diode load
-XMO cmc db vss vss sg13_lv_nmos w=4u l=1u               $ 2x mirror, 40 uA into the cmc diode
-XMC cmc cmc vdd vdd sg13_lv_pmos w=10u l=1u ng=2        $ cmc diode, 40 uA sets XMQ1/XMQ2 to 0.09 mA each
+
+* output, the difference of the two sides on a fixed share
+* cmc carries XMS plus 1.5 times the difference of the two sides, so at balance its diode current is
+* set by the reference alone and not by the tail, which loses headroom at ss and 1.14 V.
+XMO cmc db vss vss sg13_lv_nmos w=3u l=1u               $ 1.5x the db side, the common-mode loop rings with more at ss, bcs passives, 85 C
+XMO2 dm da vss vss sg13_lv_nmos w=3u l=1u               $ 1.5x the da side
+XMD2 dm dm vdd vdd sg13_lv_pmos w=10u l=1u ng=2         $ diode, 3 uA/um
+XMI cmc dm vdd vdd sg13_lv_pmos w=10u l=1u ng=2         $ returns the da side to cmc
+XMS cmc vbn vss vss sg13_lv_nmos w=4u l=1u              $ fixed share, 40 uA, two vbn units
+XMC cmc cmc vdd vdd sg13_lv_pmos w=10u l=1u ng=2        $ cmc diode, 40 uA at balance sets XMQ1/XMQ2 to 0.1 mA each
 
 * hold while en is low
 XMEi enb en vss vss sg13_lv_nmos w=1u l=0.13u           $ enable inverter

@@ -51,10 +51,12 @@ XMC1 gn vcl f1 vss sg13_lv_nmos w=60u l=0.5u ng=6          $ cascode, 0.2 mA
 XMC2 gp vcl f2 vss sg13_lv_nmos w=60u l=0.5u ng=6          $ matches XMC1
 
 * top current sources, fixed part and common-mode part
+* XMQ carries half of the branch, so the CMFB can pull the top current down by 0.1 mA while the
+* output stage comes up. With a 13% share the outputs swung to the supply and back at release.
 XMP1 t1 vbp vdd vdd sg13_lv_pmos w=25u l=1u ng=5         $ 0.1 mA fixed, 5 um fingers as on vbp
 XMP2 t2 vbp vdd vdd sg13_lv_pmos w=25u l=1u ng=5         $ matches XMP1
-XMQ1 t1 cmc vdd vdd sg13_lv_pmos w=24u l=1u ng=5         $ 0.1 mA steered, sized from a .op so the CMFB sits near balance
-XMQ2 t2 cmc vdd vdd sg13_lv_pmos w=24u l=1u ng=5         $ matches XMQ1
+XMQ1 t1 cmc vdd vdd sg13_lv_pmos w=25.5u l=1u ng=5       $ 0.1 mA steered, 2.55 times the cmfb diode, sized from a .op over the corners
+XMQ2 t2 cmc vdd vdd sg13_lv_pmos w=25.5u l=1u ng=5       $ matches XMQ1
 XMK1 gn vcp t1 vdd sg13_lv_pmos w=150u l=0.5u ng=15      $ cascode, 0.19 mA, wide so the top sources keep 0.35 V at ff_hot
 XMK2 gp vcp t2 vdd sg13_lv_pmos w=150u l=0.5u ng=15      $ matches XMK1
 
@@ -89,8 +91,8 @@ XMOs1 fo1 ob vdd vdd sg13_lv_pmos w=350u l=0.5u ng=70    $ 0.35 mA follower sour
 XMOs2 fo2 ob vdd vdd sg13_lv_pmos w=350u l=0.5u ng=70    $ matches XMOs1
 XMO1 vss outp fo1 fo1 sg13_lv_pmos w=200u l=0.2u ng=20   $ follower, gm 4.9 to 6.5 mS, above the first stage's 4.3 to 5.8 mS at every corner
 XMO2 vss outn fo2 fo2 sg13_lv_pmos w=200u l=0.2u ng=20   $ matches XMO1
-XRz1 fo1 z1 vss rppd w=2u l=1.41u                         $ 200 Ohm, with 1/gm of the follower keeps the high-frequency gain of code 0 below one
-XRz2 fo2 z2 vss rppd w=2u l=1.41u                         $ matches XRz1
-XCc1 z1 gp cap_cmim w=51.64u l=51.64u                    $ 4 pF Miller capacitor, sets the common-mode loop's margin
-XCc2 z2 gn cap_cmim w=51.64u l=51.64u                    $ matches XCc1
+XRz1 fo1 z1 vss rppd w=7u l=0.5u                          $ about 20 Ohm, low so the Miller path stays near gm_f above its zero and code 0 does not peak
+XRz2 fo2 z2 vss rppd w=7u l=0.5u                          $ matches XRz1
+XCc1 z1 gp cap_cmim w=57.74u l=57.74u                    $ 5 pF Miller capacitor, sets the common-mode loop's margin (58 deg at ss, bcs passives, 85 C)
+XCc2 z2 gn cap_cmim w=57.74u l=57.74u                    $ matches XCc1
 .ends tx_opamp

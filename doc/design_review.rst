@@ -215,3 +215,145 @@ Cases found while building the revision
    * - N3
      - The headroom of the folding stack at ff_hot, where gp sits near 0.35 V.
      - Held. The NMOS cascodes run near 0.1 V there and lose gain, and the rows at ff_hot are met.
+
+Review of the drawn core
+------------------------
+
+The third landing met every locked row at the five corners with tx_opamp, tx_cmfb, tx_mirror and
+tx_rl_array extracted. Three reviewers read the layouts, the benches with measure.py, and the
+model, logic and flow, and one more read revision 2 of the plan (X1 to X5). The rows below are the
+findings on the loops, the common-mode loop, full conversion and the benches, with the smaller
+repairs found at the same time. D5, D7 and D8 (current density and the RL array) and D9 to D12
+(model, flow and logic) are taken up later and are not in this table. Figures are from the core
+with the four drawn blocks extracted; the corners are the `signoff run signoff/txmod.toml` of the
+README, the crossings are `make crossings` (doc/crossings.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 34 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1, X1
+     - Pole 1.8% under its upper limit: 12.77 MHz at ff_cold, code 0. The gap between codes 0
+       and 31 is code 31's droop from finite loop gain, which only more gm1 closes.
+     - serious
+     - Rf·Cf moved once, Cf from 0.80 to 0.89 pF, after the compensation changes of D2 raised the
+       pole by about 12%. The union of both codes over corners and crossings now lies between
+       7.42 and 12.36 MHz, 6.0% and 4.9% inside the limits, centred on 9.58 MHz.
+     - pole bench at every corner; crossings
+   * - D2, X3
+     - The code-0 response rose again above 100 MHz, to -15.7 dB near 275 MHz at tt against
+       -19.6 dB at 100 MHz (6.0 dB above at ss_cold with 1.26 V). The stab bench read only the
+       first unity crossing.
+     - serious
+     - Rz from 200 to 20 Ohm, 0.6 pF between the summing nodes (two halves turned opposite ways),
+       Cf re-centred (doc/failures/pole_code0_peak.md). pole_stopband now takes the worst level from
+       100 MHz to 1 GHz, own row pole_peak holds it within 1 dB of the 100 MHz level, and the stab
+       bench reads the phase margin at every unity crossing and the smallest |1 + T|. The worst
+       level is now at least 23.3 dB below DC and at most 0.92 dB above the 100 MHz level (ss_cold).
+       The smallest |1 + T| is 0.80, under the 0.92 of own row return_difference, which stands in
+       signoff/pending with three attempts.
+     - pole and stab benches; tests of phase_margins, return_difference, stopband_db and peak_db
+   * - D3, X2
+     - Output common mode 51.9 mV from 0.35 V at ss with bcs passives, 85 C. The CMFB set XMQ's
+       half share from one side of its pair, whose tail lost headroom there, and vcm followed vdd.
+     - serious
+     - The CMFB's output is now a fixed share from vbn plus 1.5 times the difference of the two
+       sides, so the balanced current no longer depends on the tail (doc/failures/cmfb_share.md),
+       with 5 pF Miller capacitors for the common-mode loop's margin. vcm comes from a threshold
+       difference of a PMOS and an NMOS diode times 3.3 and no longer leans on vdd
+       (doc/failures/bias_vcm_supply.md). Own rows wake_cmfb_error and wake_vcm hold the two budgets.
+     - wake bench at every corner; crossings
+   * - D4, X4
+     - Full conversion unheld: lo_en 922 to 925 ns after en and the wake bench tied the LO driver
+       high. chain_settled cannot see a current that still rises with 100 ns.
+     - serious
+     - The wake bench reports residual_lo_db (own row wake_residual, at most 0.05 dB), and the LO wait
+       was set from it, 20 clocks instead of 22. The chain bench's bursts follow lo_en through one
+       deck parameter, and own row full_conversion holds en to the LO-fundamental tank current within
+       0.5 dB (limit 1000 ns). It reads about 867 ns, so the plan's 800 ns budget is missed and stands
+       in signoff/pending with three attempts.
+     - wake and chain benches; tests of full_conversion and the burst times
+   * - D6
+     - Benches passed a dead stage: 0.1 uA tones read -240 dBc and a current already final before
+       en read a wake-up of 0 ns. The noise .op reached its point through the transient fallback.
+     - serious
+     - im3 fails when a tone is more than 1 dB off its .ac gain, wake when the current before en is
+       5% of final or more, gain on a sign change, and im3, offset, noise and stab check the output
+       common mode of each operating point. The static benches and stab set nodesets on every named
+       net (benches/tb_static_nodeset.sp), and no bench reaches its operating point through the
+       transient fallback at the five corners.
+     - tests/test_measure.py
+   * - S1
+     - benches/eta.sp drove the quad from one 300 um copy at fixed currents and divided by the mean
+       current while the LO ran.
+     - minor
+     - The quad is driven from the mirror's two units a side at the currents that an .op of the
+       core gives at +200 mV and code 31 at the same corner.
+     - eta bench (doc/quad.md)
+   * - S2
+     - The bench tank's common mode was undamped and rang near 20 GHz.
+     - minor
+     - rtank split in two halves with their midpoint on vdd.
+     - every bench with the LO running
+   * - S3
+     - tools/crossings.py printed wake_cm at ff_hot_1v14 as 'not measured', because signoff did not
+       judge a figure of 0.936 mV that it took for a missing unit prefix.
+     - minor
+     - The wake bench declares its mV figures as printed, and the tool reports a row that is neither
+       met nor missed with the reason signoff gives.
+     - tests/test_crossings.py
+   * - S4
+     - chain.sp and power.sp let the step grow to 1 ns, where gear damps the tank.
+     - minor
+     - See doc/simulation.md for the 2 ps comparison at ss_cold and ff_hot.
+     - chain and power benches
+   * - S5
+     - The pole row's words in the lock changed, and signoff/txmod.limits.toml was no longer its copy.
+     - minor
+     - Copied again from the lock.
+     - signoff run (lock check)
+
+Cases found while building revision 2
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - #
+     - Case
+     - Result
+   * - P1
+     - A floor of 0.92 on |1 + T| over all frequencies is much stricter than 55 degrees at the
+       unity crossings. Above the crossing |T| falls slowly at code 0 while the phase passes -150
+       degrees near 300 MHz, so the design reads 0.80 with 75 to 77 degrees at every crossing.
+     - Listed in signoff/pending with three attempts. Reaching 0.92 needs a change of the
+       compensation, not a size.
+   * - P2
+     - The 800 ns budget for full conversion cannot be met with the 300 ns from bias_en to cmfb_en,
+       because at ss_cold the mirrored current needs until about 820 ns after en to come within
+       0.05 dB. A CMFB wait of 9 clocks would give about 767 ns.
+     - Listed in signoff/pending. The CMFB wait is a budget of the plan and was not changed.
+   * - P3
+     - A small share steered by the CMFB (13% of the branch) gave the best DC accuracy, but at
+       release the outputs fell to 0 V and then swung to the supply once, 969 ns to 0.5 dB at ss
+       with bcs passives, -20 C.
+     - The half share stays (doc/failures/cmfb_share.md). The outputs now stay within 0.05 to 0.69 V
+       after release at every corner and crossing except ff_hot with 1.14 V, where they reach
+       1.09 V once and settle by 649 ns.
+   * - P4
+     - In the benches with the sequencer, en crossed mid-supply at the same instant as a reference
+       edge (100.1 ns), so the simulator settled a race in favour of that edge.
+     - en now rises at 110 ns, between edges, and the expected lo_en follows from the first edge
+       after en.
+   * - P5
+     - The windows of the block rows opamp_gbw and cmfb_gain were set around the earlier design.
+       The 5 pF Miller capacitors lower the gain-bandwidth to about 120 MHz, and the difference
+       output halves the slope of cmc.
+     - Both windows keep their relative width around the new design values (100 to 148 MHz, -1.16
+       to -1.9), as the comments in their configurations say.

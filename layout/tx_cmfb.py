@@ -16,12 +16,15 @@ NMOS_ROW = [
     ("XMGn", 4.0, 0.13, 1, "gn", "enb", "vss"),
     ("XMHp", 4.0, 0.13, 1, "outp", "enb", "vcm"),
     ("XMHn", 4.0, 0.13, 1, "outn", "enb", "vcm"),
+    ("XMS", 4.0, 1.0, 1, "cmc", "vbn", "vss"),
 ]
 LOADS = [("XMDA", 2.0, 1.0, 1, "da", "da", "vss"), ("XMDB", 2.0, 1.0, 1, "db", "db", "vss")]
-MIRROR_OUT = ("XMO", 4.0, 1.0, 1, "cmc", "db", "vss")
+MIRRORS = [("XMO", 3.0, 1.0, 1, "cmc", "db", "vss"), ("XMO2", 3.0, 1.0, 1, "dm", "da", "vss")]
 PMOS_ROW = [
     ("XMEp", 2.0, 0.13, 1, "enb", "en", "vdd"),
     ("XMC", 10.0, 1.0, 2, "cmc", "cmc", "vdd"),
+    ("XMD2", 10.0, 1.0, 2, "dm", "dm", "vdd"),
+    ("XMI", 10.0, 1.0, 2, "cmc", "dm", "vdd"),
     ("XMB2", 10.0, 1.0, 1, "pb", "pb", "vdd"),
 ]
 TAIL = ("XMT", 10.0, 1.0, 1, "tail", "pb", "vdd")
@@ -32,7 +35,7 @@ PAIR_ORDER = ["A", "B", "B", "A"]
 PAIR_NETS = {"A": ("da", "cm"), "B": ("db", "vcm")}
 
 # channel buses, from the NMOS row up
-BUSES = ["vbn", "en", "enb", "gp", "gn", "outp", "outn", "vcm", "cm", "db", "da", "cmc", "pb"]
+BUSES = ["vbn", "en", "enb", "gp", "gn", "outp", "outn", "vcm", "cm", "db", "da", "dm", "cmc", "pb"]
 PORTS = ["en", "outp", "outn", "vcm", "cmc", "gp", "gn", "vbn"]
 BUS_WIDTH = 0.5
 BUS_PITCH = 1.0
@@ -42,6 +45,7 @@ LEVELS = {
     10.0: [(0.3, 1.5), (3.5, 4.7)],
     5.0: [(0.3, 1.5), (1.9, 3.1), (3.5, 4.7)],
     4.0: [(0.2, 1.6), (2.4, 3.8)],
+    3.0: [(0.2, 1.2), (1.8, 2.8)],
     2.0: [(0.15, 0.85), (1.15, 1.85)],
     1.0: [(0.25, 0.75)],
 }
@@ -205,7 +209,7 @@ def rail(row, right, tap):
     row.place(layout.create_cell(tap, "SG13_dev", {"w": (right - 0.5) * 1e-6, "l": 1.0e-6}), 0.0, -2.05)
 
 
-# NMOS row: bias, enable, hold, then the diode loads between dummies and the 2x mirror
+# NMOS row: bias, enable, hold and the fixed share, then the diode loads between dummies and the 1.5x mirrors
 nmos_row = Row("nmos", "vss", 2, False, 0.0, 0.0)
 x = 0.5
 for spec in NMOS_ROW:
@@ -226,7 +230,8 @@ x = dummy(nmos_row, x, 2.0, 1.0, 1)
 for j, (net, level, start) in enumerate(reversed(load_tracks)):
     track(nmos_row, net, level, start, x + j * LANE)
 x += len(load_tracks) * LANE + GAP
-x, _ = device(nmos_row, x, MIRROR_OUT)
+for spec in MIRRORS:
+    x, _ = device(nmos_row, x, spec)
 nmos_right = x
 rail(nmos_row, nmos_right, "ptap1")
 
@@ -235,7 +240,7 @@ channel = max(w / ng for _, w, _, ng, *_ in NMOS_ROW + LOADS) + 1.6
 bus_y = {net: channel + i * BUS_PITCH for i, net in enumerate(BUSES)}
 channel_top = channel + len(BUSES) * BUS_PITCH
 
-# PMOS row, turned over above the channel: enable, cmc diode, bias, tail and the pair
+# PMOS row, turned over above the channel: enable, cmc diode, return mirror, bias, tail and the pair
 pmos_finger = max(w / ng for _, w, _, ng, *_ in PMOS_ROW + [TAIL])
 pmos_base = channel_top + 1.6 + pmos_finger
 pmos_row = Row("pmos", "vdd", 4, True, 0.0, pmos_base)

@@ -134,7 +134,7 @@ def floorplan(extent):
         return left[::-1] + ["["] + center + ["]"] + right
 
     # the PMOS groups of C1 and C2 end at one distance, so the rail under them agrees
-    c1 = (["XMK2", "XMQ2", "XMP2", "XMR1", "XMH1", "XMTp1"], ["XMK1", "XMQ1", "XMP1", "XMR1", "XMH2", "XMTp2"])
+    c1 = (["XMK2", "XMP2", "XMQ2", "XMR1", "XMH1", "XMTp1"], ["XMK1", "XMP1", "XMQ1", "XMR1", "XMH2", "XMTp2"])
     c2 = (["XMLC1", "XMEp"], ["XMLC2", "XMCs"])
     reach = max(map(extent, c1 + c2)) + TYPE_GAP
 

@@ -4,15 +4,15 @@
 
 package tx_model_params;
 
-    localparam real FEEDBACK_RATIO = 3.486226177e-01;
+    localparam real FEEDBACK_RATIO = 3.478192667e-01;
     localparam real K_MIRROR = 2.046629338e+00;
-    localparam real G_SHUNT = 4.862939042e-04;
-    localparam real ETA = 1.265546036e+00;
-    localparam real F_POLE = 9.525342035e+06;
-    localparam real CUBIC_CODE0 = 2.061385841e-02;
-    localparam real CUBIC_CODE31 = 1.144281586e-02;
-    localparam real WAKE_DELAY = 1.750528495e-08;
-    localparam real WAKE_TAU = 2.824528309e-08;
+    localparam real G_SHUNT = 4.819451794e-04;
+    localparam real ETA = 1.252767835e+00;
+    localparam real F_POLE = 9.282363908e+06;
+    localparam real CUBIC_CODE0 = 1.882372209e-02;
+    localparam real CUBIC_CODE31 = 1.237867661e-02;
+    localparam real WAKE_DELAY = 3.161428873e-08;
+    localparam real WAKE_TAU = 2.016798670e-08;
 
     function automatic real rl_conductance(input int code);
         case (code)

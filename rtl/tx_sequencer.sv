@@ -6,7 +6,7 @@
 
 module tx_sequencer #(
     parameter int CMFB_CYCLES = 12,
-    parameter int LO_CYCLES   = 22
+    parameter int LO_CYCLES   = 20
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -112,7 +112,16 @@ def outcome(run):
     judged = [row for row in run.rows if row["row"] not in TYPICAL_ONLY]
     if not judged:
         return "no figures"
-    return "missed" if any(row["status"].startswith("missed") for row in judged) else "met"
+    if any(row["status"].startswith("missed") for row in judged):
+        return "missed"
+
+    # signoff may print a figure and still not judge its row, for example when the value looks as
+    # if it lacked its unit's prefix, so a row counts only when it says met and has a value
+    if not all(row["status"].startswith("met") for row in judged):
+        return "not measured"
+    if not all(row["value"] for row in judged):
+        return "no value recorded"
+    return "met"
 
 
 def typical_rows(path):
@@ -195,6 +204,8 @@ def report(runs, benches, path):
             lines.append(f"| {run.crossing.name} | {run.bench} | none | | | no row judged, see {run.log} | |")
         for row in run.rows:
             status = cell(row["status"]) + " (stretch)" * (row["row"] in stretch)
+            if not row["status"].startswith(("met", "missed")):
+                status += f": {cell(row['text'])}"
             if row["row"] in TYPICAL_ONLY:
                 status = "not judged, a row of the typical corner alone"
             lines.append(f"| {run.crossing.name} | {run.bench} | {row['row']} | {row['value']} | {row['unit']} | "

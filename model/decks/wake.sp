@@ -5,7 +5,7 @@ model wake: mirrored current after cmfb_en, woken by tx_control, quad static, +2
 .include $ROOT/benches/tb_txmod.sp
 .include $ROOT/benches/tb_control.sp
 .include $ROOT/benches/tb_system.sp
-.param ten=100n
+.param ten=110n
 .include $ROOT/benches/tb_bench_sources.sp
 
 * code 31 on the pins, quad static

@@ -4,29 +4,54 @@ tx_bias is a self-biased beta multiplier on an rppd resistor. Xn1 (w=2u l=1u) is
 
 The cascode lines come from Vgs multipliers. In the vcn branch, Xcn_m has its gate on the tap of Xcn_ra/Xcn_rb, so vcn is its Vgs times 1.98. The vcp branch mirrors this on the PMOS side. We used multipliers because the usual diode at four times the current density gives about one overdrive, which in this core grows with temperature. In simulation such a diode gave 0.17 to 0.31 V over the corners, while the multiplied Vgs stays between 0.23 and 0.29 V.
 
-vcm is a two-stage buffer (PMOS input pair, NMOS common-source output with a 32 uA PMOS source, and 0.5 pF Miller compensation with a series rppd) that follows the node vref. vref is a three-resistor mix of vdd (weight 0.19), the Vgs of a low-density NMOS diode Xx_d (weight 0.35) and vss. The Vgs term is higher in slow silicon and makes up for the lower supply of the slow corners. Note that this relies on slow silicon going with 1.14 V and fast silicon with 1.26 V, as in our corners. vcm moves about 0.2 V per volt of supply. In a separate .op, tt gave 0.338 V at 1.14 V and 0.363 V at 1.26 V, but ss at 1.26 V gave 0.372 to 0.379 V and ff at 1.14 V gave 0.324 to 0.329 V, both outside the window. The buffer can source at most the current of its PMOS source, which is about 24 uA at ss_cold, so a clamp load must stay below that.
+vcm comes from a two-stage buffer (PMOS input pair, NMOS common-source output with a 36 uA PMOS source, and 0.5 pF Miller compensation with a series rppd) that runs at a gain of about 3.3. Its reference input sits on x, the source of the PMOS diode Xr_p (two units of w=8u l=0.3u at about 3.4 uA) plus the small drop on Xr_s. Its feedback input sits on u, which is the NMOS diode Xr_n (five units of w=1u l=1u at about 1.1 uA) standing on the tap f of the divider Xr_f1/Xr_f2 from vcm. The loop therefore holds f at Vsg(Xr_p) - Vgs(Xr_n), about 0.13 V, and vcm at 3.3 times that.
+
+The reference is a threshold difference. Slow silicon raises both Vsg and Vgs by about 40 mV and fast silicon lowers both, while their difference moves by a few mV only. The PMOS diode runs at about a quarter of the NMOS current density, and this ratio sets the temperature coefficient of the difference close to zero over -20 to 85 C. The supply enters only through the reference current, and both diode currents are ratios of it, so vcm moves by less than 1 mV between 1.14 and 1.26 V. The current of Xr_n flows into f and out through Xr_f2, so Xr_f1 carries an extra drop of that current times an rppd. Xr_s puts the same kind of term back on the reference side. Xr_ps (three units) and Xr_ns (one unit) are the same PMOS on vbp, so the two terms keep their ratio at every corner, and the length of Xr_f2 centres what is left.
+
+The spread that remains is about 7.5 mV each way (table below). It is set by the typical models, not by the supply. At tt the difference Vsg - Vgs sits about 2 mV above the middle of ss and ff, which the gain turns into +7 mV at 27 C, while most slow and fast points come out 2 to 7 mV low.
+
+Because the gain of 3.3 divides the loop gain, the buffer needed more of it to keep the DC change under a 20 uA load below 5 mV. The input pair is wide (w=48u) so that it runs in weak inversion, the mirror loads and the sink are l=4u, and the source was raised from 32 to 36 uA. The node u sees the 1/gm of Xr_n in series with the divider, and with the input gate this makes a pole near the loop crossover. Xr_cf (0.2 pF from vcm to u) cancels it, in the way a compensated probe divider does. The response to a 20 uA step keeps the shape it had before, one small overshoot and no ringing, but it is about half as fast. vcm dips by about 130 mV instead of 75 mV and is within 1 mV of its final value after 160 to 290 ns (80 to 190 ns before). The startup deck reads the step 350 ns after the edge. The buffer can source at most its PMOS source current less the 2.6 uA of the divider, about 24 uA at ss_cold, so a clamp load must stay below that.
+
+We have not run mismatch on this block. From the kit's mismatch coefficients, the offset at f is about 2.5 mV (one sigma), mostly from Xr_n and the buffer's mirror loads, which is about 8 mV at vcm. The previous reference comes to about 2.3 mV by the same estimate. A Monte Carlo run of the startup bench should come before Xr_n and the loads are drawn.
 
 ## Start-up and power-down
 
-With en high, the weak pull-up Xsu_up lifts node su, and Xkick pulls vbp down until vbn rises far enough for Xsu_dn to pull su back to a few mV. After that the kick is off and only the 1 uA of Xsu_up is left. The same path starts the reference when the supply ramps with en already high. With en low, the clamps pull vbn, vcn and vcm to vss and vbp and vcp to vdd. The vref divider is opened at its top, so no branch carries current. The block then draws 6 nA at tt and 0.18 uA at ff_hot.
+With en high, the weak pull-up Xsu_up lifts node su, and Xkick pulls vbp down until vbn rises far enough for Xsu_dn to pull su back to a few mV. After that the kick is off and only the 1 uA of Xsu_up is left. The same path starts the reference when the supply ramps with en already high. With en low, the clamps pull vbn, vcn and vcm to vss and vbp and vcp to vdd. The vcm reference needs no switch of its own, because its sources hang on vbp and its divider on vcm, so no branch carries current. The block then draws 9 nA at tt and 0.19 uA at ff_hot, which is leakage.
 
 ## Outputs
 
-Figures are from `signoff sim signoff/txmod.toml startup` on the schematic, with the loads of benches/tb_bias_load.sp. Load regulation and supply current are from a separate .op at each corner.
+The figures below are from `signoff sim signoff/txmod.toml startup --corner NAME` on the schematic of this version, with the loads of benches/tb_bias_load.sp. The 20 uA out figure is the startup deck's record line. The 20 uA in figure and the power-down current are from a separate .op at each point with the same loads, whose 20 uA out figure agrees with the record line within 0.3 mV.
 
 | line | tt | ss_cold | ss_hot | ff_cold | ff_hot | required |
 |---|---|---|---|---|---|---|
 | reference (w=2u l=1u copy at Vds=vdd/2), uA | 19.7 | 14.7 | 19.5 | 20.6 | 27.5 | at least 5 |
-| settling from en to within 5%, ns | 174 | 189 | 156 | 168 | 128 | at most 500 (300 aimed) |
+| settling from en to within 5%, ns | 179 | 195 | 160 | 173 | 131 | at most 500 (300 aimed) |
 | vbn, V | 0.490 | 0.510 | 0.540 | 0.447 | 0.493 | |
 | vcn - vbn, V | 0.255 | 0.276 | 0.263 | 0.241 | 0.233 | 0.2 to 0.32 |
 | vbp - vcp, V | 0.268 | 0.286 | 0.245 | 0.269 | 0.237 | 0.2 to 0.32 |
-| vcm, V | 0.350 | 0.354 | 0.347 | 0.354 | 0.349 | 0.335 to 0.365 |
-| vcm change, 20 uA out / in, mV | -2.2 / +1.3 | -2.6 / +1.2 | -2.7 / +1.6 | -1.8 / +1.1 | -2.1 / +1.4 | within 5 |
-| slowest line (vcp) settling, ns | 154 | 212 | 204 | 106 | 139 | 300 |
-| supply current, uA | 94.3 | 70.8 | 93.8 | 97.8 | 131.5 | at most 100 at tt |
+| vcm, V | 0.357 | 0.343 | 0.351 | 0.348 | 0.346 | 0.335 to 0.365 |
+| vcm change, 20 uA out / in, mV | -3.2 / +2.0 | -4.1 / +1.9 | -3.9 / +2.4 | -2.7 / +1.7 | -3.0 / +2.2 | within 5 |
+| line settling, vcp / vcm, ns | 152 / 170 | 209 / 224 | 203 / 198 | 104 / 130 | 138 / 163 | 300 |
+| supply current, uA | 96.8 | 72.0 | 96.7 | 100.0 | 135.7 | at most 100 at tt |
 
-The line settling times were read from record lines of an earlier version of the startup deck, from en crossing vdd/2 until the line stays within 5% of its swing from the power-down level. vbn, vbp and vcm settle in 36 to 103 ns and vcn in 56 to 149 ns.
+The line settling times were read from the vectors of the same runs, from en crossing vdd/2 until the line stays within 5% of its swing from the power-down level. vbn and vbp settle in 60 to 106 ns and vcn in 56 to 153 ns. vcm is now as slow as vcp, because the 1.1 uA of Xr_ns has to charge u, which carries Xr_cf and the input gate.
+
+vcm holds at the other supply and with the passives crossed. These runs add `--at vdd=1.14` or `--at vdd=1.26` to the command above, and the crossings use `signoff/side/crossings.toml`.
+
+| point | vcm, V | 20 uA out / in, mV | supply current, uA |
+|---|---|---|---|
+| tt, 1.14 V | 0.357 | -3.3 / +2.0 | 94.1 |
+| tt, 1.26 V | 0.357 | -3.1 / +2.0 | 99.4 |
+| ss_cold, 1.26 V | 0.343 | -3.4 / +1.8 | 76.9 |
+| ss_hot, 1.26 V | 0.351 | -3.6 / +2.3 | 102.7 |
+| ff_cold, 1.14 V | 0.348 | -2.8 / +1.7 | 94.9 |
+| ff_hot, 1.14 V | 0.345 | -3.2 / +2.2 | 129.0 |
+| ss_bcs_cold (ss, bcs passives, -20 C, 1.14 V) | 0.345 | -2.6 / +1.6 | 92.9 |
+| ss_bcs_hot (ss, bcs passives, 85 C, 1.14 V) | 0.353 | -2.8 / +2.0 | 124.7 |
+| ff_wcs_cold (ff, wcs passives, -20 C, 1.26 V) | 0.346 | -3.8 / +2.0 | 77.3 |
+| ff_wcs_hot (ff, wcs passives, 85 C, 1.26 V) | 0.343 | -4.2 / +2.5 | 103.9 |
+
+Over all fifteen points vcm lies between 0.343 and 0.357 V. A .op of the same design at tt with -20 C and 85 C gave 0.351 and 0.353 V.
 
 ## Startup bench
 

@@ -26,14 +26,14 @@ Every output comes straight from a flip-flop. Reset clears all of them, which is
 | --- | --- | --- |
 | en rises to bias_en rises | 2 to 3 | 50 to 75 ns |
 | bias_en rises to cmfb_en rises | 12 (`CMFB_CYCLES`) | 300 ns |
-| cmfb_en rises to lo_en and ready rise | 22 (`LO_CYCLES`) | 550 ns |
+| cmfb_en rises to lo_en and ready rise | 20 (`LO_CYCLES`) | 500 ns |
 | en falls to lo_en and ready fall | 2 to 3 | 50 to 75 ns |
 | lo_en falls to cmfb_en falls | 1 | 25 ns |
 | cmfb_en falls to bias_en falls | 1 | 25 ns |
 
 The spread of 2 to 3 clocks comes from where en arrives within the clock period. When en arrives just after an edge, bias_en comes 75 ns later plus the clock-to-output delay of the flop and its driver (about 0.2 ns in the cosimulation), so the 75 ns budget is met to within that delay.
 
-A change of en during a sequence carries on from where the sequence stands. For example, if en falls while we wait for cmfb_en, bias_en drops on the first clock that sees the synchronised enable low, and nothing else is released. If en rises again while the drop is under way and cmfb_en is still high, lo_en is released after a fresh count of 22 clocks. cmfb_en is never high without bias_en, and lo_en is never high without cmfb_en.
+A change of en during a sequence carries on from where the sequence stands. For example, if en falls while we wait for cmfb_en, bias_en drops on the first clock that sees the synchronised enable low, and nothing else is released. If en rises again while the drop is under way and cmfb_en is still high, lo_en is released after a fresh count of 20 clocks. cmfb_en is never high without bias_en, and lo_en is never high without cmfb_en.
 
 ## Gain decoding
 
@@ -73,16 +73,18 @@ The bench `sequence` (`benches/sequence.sp`) drives tb_control alone with a 40 M
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| t_bias_ns | 72.29 | 72.34 | 72.34 | 72.26 | 72.26 |
-| t_cmfb_ns | 372.25 | 372.30 | 372.30 | 372.22 | 372.22 |
-| t_lo_ns | 922.29 | 922.34 | 922.34 | 922.26 | 922.26 |
-| t_ready_ns | 922.29 | 922.34 | 922.34 | 922.26 | 922.26 |
+| t_bias_ns | 72.25 | 72.28 | 72.29 | 72.23 | 72.23 |
+| t_cmfb_ns | 372.34 | 372.37 | 372.38 | 372.31 | 372.31 |
+| t_lo_ns | 872.25 | 872.28 | 872.29 | 872.23 | 872.23 |
+| t_ready_ns | 872.25 | 872.28 | 872.29 | 872.23 | 872.23 |
 | th_high | 31 | 31 | 31 | 31 | 31 |
-| t_drop_lo_ns | 72.30 | 72.35 | 72.36 | 72.27 | 72.27 |
-| t_drop_cmfb_ns | 97.30 | 97.35 | 97.36 | 97.27 | 97.27 |
-| t_drop_bias_ns | 122.30 | 122.35 | 122.36 | 122.27 | 122.27 |
+| t_drop_lo_ns | 72.26 | 72.30 | 72.30 | 72.23 | 72.24 |
+| t_drop_cmfb_ns | 97.26 | 97.30 | 97.30 | 97.23 | 97.24 |
+| t_drop_bias_ns | 122.26 | 122.30 | 122.30 | 122.23 | 122.24 |
 
-These runs were made with drivers of two inverters a line. With the present single inverter, `make typical` gives 72.25 ns, 372.34 ns and 922.25 ns for t_bias_ns, t_cmfb_ns and t_lo_ns at tt. cmfb_en follows bias_en by 300 ns and lo_en follows cmfb_en by 550 ns at every corner. The drops come in the order lo_en, cmfb_en, bias_en, 25 ns apart.
+cmfb_en follows bias_en by 300 ns and lo_en follows cmfb_en by 500 ns at every corner. The drops come in the order lo_en, cmfb_en, bias_en, 25 ns apart.
+
+The LO wait was 22 clocks. It is set from the wake bench's figure residual_lo_db, the mirrored current at the lo_en instant against its end-of-run value. Over the five corners and the six crossings that current comes within 0.05 dB of final 536 to 816 ns after en (ss_cold the latest), so lo_en at about 865 ns after en in the wake bench leaves it at most about 0.035 dB off. chain_settled, which compares two 10 ns windows after lo_en, cannot show this, because a current still rising with a 100 ns time constant barely moves over 10 ns.
 
 ## Logic bench and reset test
 
@@ -95,7 +97,7 @@ that it runs these cases:
 
 | Case | What is checked |
 | --- | --- |
-| Release and drop, en at six phases of the clock | bias_en 50 to 75 ns after en, then 300 ns and 550 ns to cmfb_en and lo_en; the model's current starts after cmfb_en and is within 0.5 dB of final in under 1 us; drops 25 ns apart |
+| Release and drop, en at six phases of the clock | bias_en 50 to 75 ns after en, then 300 ns and 500 ns to cmfb_en and lo_en; the model's current starts after cmfb_en and is within 0.5 dB of final in under 1 us; drops 25 ns apart |
 | en falls in each count, short low pulses, 400 random toggles | the sequence carries on from the state reached |
 | en moving while rst_n is low | nothing rises until reset is released, then the sequence runs in order |
 | Codes 0 to 31 up and down, and jumps | th moves 75 to 100 ns after the pins in one step, gm_static of the model matches the fitted table |

@@ -48,7 +48,7 @@ whole macro (`doc/model.md`).
 | ready | out | full conversion gain, equal to lo_en |
 | th[30:0] | out | to tx_core |
 
-After en rises, bias_en follows in 50 to 75 ns, cmfb_en 300 ns later and lo_en with ready 550 ns
+After en rises, bias_en follows in 50 to 75 ns, cmfb_en 300 ns later and lo_en with ready 500 ns
 after that. On en low they drop in the reverse order, one a clock. A new gain code reaches th 75
 to 100 ns after the pins, and only once two successive samples agree. `doc/control.md` has the
 details.

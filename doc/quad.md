@@ -30,11 +30,20 @@ tt and to 1.29 V at ss_cold, because the bench source drives the stage directly.
 
 ## eta bench
 
-`benches/eta.sp` feeds the quad from two w=300u l=1.3u copies, each gate driven through 1 kOhm.
-A secant search on the operating point (8 steps, quad static) sets the gates for 3.98 mA and
-1.02 mA. The deck runs 30 ns of LO for that case and for the swapped case and writes the vectors,
-and `benches/measure.py eta` takes the 5.5 GHz phasor of the tank's differential voltage over 20 to
+`benches/eta.sp` feeds the quad from copies built as in tx_mirror, two separate w=300u l=1.3u
+ng=30 units a side (M5a and M5b on mp, M6a and M6b on mn), with each side's gates driven through
+1 kOhm. The currents are those that the chain's quad carries at +200 mV and code 31 at the same
+corner. The deck first solves the operating point of the whole core there with its quad static, as
+the offset bench does, and reads them from the tank meters, because with lop high mp reaches rfp
+and mn reaches rfn. Then it drops the core from the circuit (`alterparam core=0` and `reset`), and a
+secant search on the operating point (6 steps, quad static) sets the gates for those currents. The
+deck runs 30 ns of LO for that case and for the swapped case and writes the vectors, and
+`benches/measure.py eta` takes the 5.5 GHz phasor of the tank's differential voltage over 20 to
 30 ns and over 10 to 20 ns (55 periods each).
+
+The tank meters carry the drain currents of the mirror units. In a .op of the core with the
+schematic mirror at tt (`signoff sim --schematic`), the two agree to 6 digits. The extracted mirror
+renumbers its devices, so the bench cannot read the units themselves.
 
 eta is the magnitude of the difference of the two phasors over 250 Ohm, divided by (4/pi) times
 half the difference of the two cases' mean of i(vmp) - i(vmn) over the same window. The current
@@ -44,13 +53,17 @@ DC current I_mp - I_mn commutated by a square wave into a tank that is resistive
 are the means while the LO runs, not the values that the search set. The bench prints `eta`,
 `mp_v` (the lower of the two mean source voltages) and `drift_db`.
 
-| Corner | eta | mp_v (V) |
-|--------|-----|----------|
-| tt | 1.22 | 0.401 |
-| ss_cold | 1.31 | 0.294 |
+| Corner | I_mp (mA) | I_mn (mA) | eta | mp_v (V) |
+|--------|-----------|-----------|-----|----------|
+| tt | 2.776 | 1.765 | 1.263 | 0.481 |
+| ss_cold | 2.181 | 1.275 | 1.348 | 0.398 |
+| ff_hot | 3.544 | 2.453 | 1.188 | 0.575 |
 
-Figures from `signoff sim signoff/txmod.toml eta --corner tt` and `--corner ss_cold` on the
-schematic with the NAND driver.
+Figures from `signoff sim signoff/txmod.toml eta --corner tt` (and `--corner ss_cold`,
+`--corner ff_hot`), with the core's operating point on the extracted opamp, CMFB, mirror and RL
+array, and the quad on its schematic with the NAND driver. The earlier form of the bench, one
+300 um copy a side at 3.98 mA and 1.02 mA with the tank's resistor in one piece, read 1.222,
+1.306 and 1.163 at the same corners.
 
 ### Why eta reads above 1
 
@@ -65,10 +78,10 @@ just after it, which raises its fundamental above that of a square wave with the
 is deeper on the node that carries more current, so the two nodes do not cancel, and the added
 part grows with I_mp - I_mn and survives the difference of the two cases.
 
-The runs below each change one thing in a copy of `benches/eta.sp`, run in ngspice outside signoff
-at tt. Ideal gate drive is a pulse source on each of lop and lon in place of the NAND stage, 0 V to
-vdd_lo with linear edges and the crossing at mid-swing. Ideal copies are DC current sources in place
-of xm5 and xm6.
+The runs below each change one thing in a copy of the earlier `benches/eta.sp` (one 300 um copy a
+side at 3.98 mA and 1.02 mA), run in ngspice outside signoff at tt. Ideal gate drive is a pulse
+source on each of lop and lon in place of the NAND stage, 0 V to vdd_lo with linear edges and the
+crossing at mid-swing. Ideal copies are DC current sources in place of xm5 and xm6.
 
 | Change | Gate edge, 10 to 90% | eta |
 |---|---|---|
@@ -110,7 +123,7 @@ fails.
 
 ### What the bench and the measurement add
 
-These checks move eta by less than 1%.
+These checks were made on the earlier form of the bench, and each moves eta by less than 1%.
 
 - With the quad replaced by four ideal switches, 136 fF on each drain, ideal copies and 15 ps gate
   edges, eta reads 0.9996. The formula and the tank tuning give 1 for a square wave.
@@ -136,13 +149,12 @@ bench shows the same excess. The model should therefore take eta from a transist
 limit it to 1. It should not take the present figure unchanged, for three reasons.
 
 1. The architecture's Gm formula multiplies eta by the copy current of a static run. The bench
-   divides by the mean of I_mp - I_mn while the LO runs, which at tt is 2.859 mA against the 2.96 mA
-   of the static search (3.4% lower), because the mean source voltage drops and the copies have
-   finite output resistance. Referred to the static current, the same run gives 1.180.
-2. The bench's copies (one 300 um device at 2.5 mA, plus and minus 1.48 mA) differ from tx_mirror
-   (two 200 um units, at about 2.0 mA plus and minus 0.51 mA in the chain at 200 mV). With the
-   mirror's width and the chain's currents, eta reads 1.263 at tt (1.229 referred to the static
-   current) and 1.321 at ss_cold.
+   divides by the mean of I_mp - I_mn while the LO runs, which at tt is 2.7% below the static
+   current (0.984 mA against 1.011 mA for half the difference of the two cases), because the mean
+   source voltage drops and the copies have finite output resistance. Referred to the static
+   current, the same runs give 1.230 at tt, 1.308 at ss_cold and 1.161 at ff_hot.
+2. The earlier bench's copies (one 300 um device at 2.5 mA, plus and minus 1.48 mA) differed from
+   tx_mirror. The bench now has the mirror's units and the chain's currents, and reads 1.263 at tt.
 3. The drawn mirror adds about 100 fF of wiring on each of mp and mn. With that added as well, eta
    reads 1.294 at tt (1.264 referred to the static current).
 
@@ -151,14 +163,16 @@ offset bench gives a full-scale current of 1.0187 mA with the quad static
 (`signoff sim signoff/txmod.toml offset --corner tt --samples 0`), which is half of I_mp - I_mn at
 +400 mV, so I_mp - I_mn is 1.019 mA at the chain's +200 mV. Ideal commutation would give
 (4/pi) x 1.019 mA / 0.4 V = 3.243 mS, and the chain reads 1.251 times that. The last run of the list
-above reads 1% higher. The bench's 1.222 lies 0.20 dB below, and its static-referred 1.180 lies
-0.51 dB below, which is the whole of the model's 0.5 dB window. The model should take eta referred
-to the static copy current, from the eta bench once its copies, currents and source-node wiring are
-those of the chain, or from the ratio of the chain's Gm to the static current as above.
+above reads 1% higher. The earlier bench's 1.222 lay 0.20 dB below, and its static-referred 1.180
+lay 0.51 dB below, which is the whole of the model's 0.5 dB window. The present bench's
+static-referred 1.230 lies 0.15 dB below. Note that the chain figure was taken with the tank's
+resistor in one piece. The model should take eta referred to the static copy current, from the eta
+bench once its source-node wiring is also that of the chain, or from the ratio of the chain's Gm to
+the static current as above.
 
 ### Not run
 
-- Corners other than tt and ss_cold, and mismatch.
+- Corners other than tt, ss_cold and ff_hot, and mismatch.
 - The extracted tx_mirror inside the eta bench. The 100 fF is a lumped estimate of its wiring on
   mp and mn (107 fF each in the extracted netlist), all put to ground, including the 28 fF between
   mp and mn.

@@ -51,7 +51,7 @@ Xr_p vss vss xd xd sg13_lv_pmos w=8u l=0.3u m=2  $ 0.06 uA per square, short to 
 Xr_ns u vbp vdd vdd sg13_lv_pmos w=1u l=4u  $ 1 source unit, about 1.1 uA
 Xr_n u u f vss sg13_lv_nmos w=1u l=1u m=5  $ 0.23 uA per square, five units for matching
 Xr_f1 vcm f vss rppd w=1u l=300u b=0  $ about 2.8 uA from vcm
-Xr_f2 f vss vss rppd w=1u l=131.2u b=0  $ gain, trimmed to centre vcm over the corners
+Xr_f2 f vss vss rppd w=1u l=128.6u b=0  $ gain 3.33, vcm trimmed 6 mV above the centre of the corners, which IM3 at ff_hot needs
 Xr_cf vcm u cap_cmim w=11.5e-6 l=11.5e-6  $ 0.2 pF, cancels the pole of Xr_n and the tap on the input gate
 
 * vcm buffer

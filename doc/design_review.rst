@@ -254,7 +254,7 @@ README, the crossings are `make crossings` (doc/crossings.md).
        Cf re-centred (doc/failures/pole_code0_peak.md). pole_stopband now takes the worst level from
        100 MHz to 1 GHz, own row pole_peak holds it within 1 dB of the 100 MHz level, and the stab
        bench reads the phase margin at every unity crossing and the smallest |1 + T|. The worst
-       level is now at least 23.3 dB below DC and at most 0.92 dB above the 100 MHz level (ss_cold).
+       level is now at least 23.3 dB below DC and at most 0.91 dB above the 100 MHz level (ss_cold).
        The smallest |1 + T| is 0.80, under the 0.92 of own row return_difference, which stands in
        signoff/pending with three attempts.
      - pole and stab benches; tests of phase_margins, return_difference, stopband_db and peak_db
@@ -266,7 +266,9 @@ README, the crossings are `make crossings` (doc/crossings.md).
        sides, so the balanced current no longer depends on the tail (doc/failures/cmfb_share.md),
        with 5 pF Miller capacitors for the common-mode loop's margin. vcm comes from a threshold
        difference of a PMOS and an NMOS diode times 3.3 and no longer leans on vdd
-       (doc/failures/bias_vcm_supply.md). Own rows wake_cmfb_error and wake_vcm hold the two budgets.
+       (doc/failures/bias_vcm_supply.md). Own rows wake_cmfb_error and wake_vcm hold the two budgets. The
+       CMFB's error reads at most 12 mV and vcm lies within 13.5 mV of 0.35 V at every corner and
+       crossing, and wake_cm at most 15 mV.
      - wake bench at every corner; crossings
    * - D4, X4
      - Full conversion unheld: lo_en 922 to 925 ns after en and the wake bench tied the LO driver
@@ -310,7 +312,9 @@ README, the crossings are `make crossings` (doc/crossings.md).
    * - S4
      - chain.sp and power.sp let the step grow to 1 ns, where gear damps the tank.
      - minor
-     - See doc/simulation.md for the 2 ps comparison at ss_cold and ff_hot.
+     - Not closed. With the maximum step at 2 ps ngspice stopped on 'timestep too small' in the
+       chain bench at ss_cold and ff_hot and in the power bench at ff_hot (decks of the earlier
+       commit). Power at ss_cold moved by 0.07% (7.317 against 7.312 mW). Listed in signoff/pending.
      - chain and power benches
    * - S5
      - The pole row's words in the lock changed, and signoff/txmod.limits.toml was no longer its copy.
@@ -343,9 +347,9 @@ Cases found while building revision 2
      - A small share steered by the CMFB (13% of the branch) gave the best DC accuracy, but at
        release the outputs fell to 0 V and then swung to the supply once, 969 ns to 0.5 dB at ss
        with bcs passives, -20 C.
-     - The half share stays (doc/failures/cmfb_share.md). The outputs now stay within 0.05 to 0.69 V
-       after release at every corner and crossing except ff_hot with 1.14 V, where they reach
-       1.09 V once and settle by 649 ns.
+     - The half share stays (doc/failures/cmfb_share.md). In the wake runs before the vcm trim
+       (P6) the outputs stayed under 0.7 V after release at every corner and crossing but ff_hot
+       with 1.14 V, where they reached 1.09 V once and settled by 649 ns.
    * - P4
      - In the benches with the sequencer, en crossed mid-supply at the same instant as a reference
        edge (100.1 ns), so the simulator settled a race in favour of that edge.
@@ -357,3 +361,9 @@ Cases found while building revision 2
        output halves the slope of cmc.
      - Both windows keep their relative width around the new design values (100 to 148 MHz, -1.16
        to -1.9), as the comments in their configurations say.
+   * - P6
+     - With vcm centred on 0.35 V the output common mode at ff_hot fell by about 10 mV against the
+       first reference, and IM3 at code 0 there read -54.8 dBc against the stretch row's -55 dBc,
+       which the earlier design met.
+     - vcm trimmed 6 mV up (Xr_f2), IM3 at ff_hot back to -56.1 dBc, vcm within 13.5 mV of
+       0.35 V (doc/failures/bias_vcm_supply.md).

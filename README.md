@@ -34,47 +34,58 @@ whose parameters the model bench fits from block runs at each corner (`doc/model
 ## Results
 
 Every figure below comes from the `signoff run signoff/txmod.toml` of one `bash .ci/run` on a
-fresh clone of commit 11e04fa (five corners: tt is 27 C at 1.2 V, the others are slow or fast at
--20 C or 85 C and 1.14 V or 1.26 V), printed by `tools/corner_table.py`. In that run tx_opamp,
-tx_cmfb, tx_mirror and tx_rl_array come from their extracted layouts (Magic, capacitance, fingers
-merged per schematic instance by `make extracted`), and tx_bias, tx_feedback and tx_quad from
-their schematics ("core extracted" in the table). The start-up rows hold tx_bias alone. The model
-rows set the model fitted at each corner against a transistor chain of the same corner, and the
-logic and flow rows run once, so their figure stands in the tt column. signoff prints every row of
-a mixed netlist as "on the schematic". The run ends `SIGNOFF PASS`, with all three planted faults
-of the configuration caught, and each drawn block's own configuration also ends `SIGNOFF PASS`.
-The Gm of every corner lies within 1 dB of tt (`tools/gm_spread.py`: -0.96 dB at ss_hot). The
-crossings of the corners are in `doc/crossings.md`, where one own row, wake_cm at slow
-transistors with bcs passives and 85 C, is still missed and listed in `signoff/pending`.
+fresh clone of commit f31350b with an empty HOME (five corners: tt is 27 C at 1.2 V, the others are
+slow or fast at -20 C or 85 C and 1.14 V or 1.26 V), printed by `tools/corner_table.py`. That run
+took 27 min 3 s on 8 cores, while two other simulations shared the machine (an earlier commit of
+the same design, 339c8bf, took 21 min 56 s). In that run tx_opamp, tx_cmfb, tx_mirror and
+tx_rl_array come from their extracted layouts (Magic, capacitance, fingers merged per schematic
+instance by `make extracted`), and tx_bias, tx_feedback and tx_quad from their schematics ("core
+extracted" in the table). The start-up rows hold tx_bias alone. The model rows set the model
+fitted at each corner against a transistor chain of the same corner, and the logic and flow rows
+run once, so their figure stands in the tt column. signoff prints every row of a mixed netlist as
+"on the schematic". The run ends `SIGNOFF OPEN`: every locked row is met and all three planted
+faults of the configuration are caught, and the one row that is not met is our own
+return_difference, the smallest |1 + T| of the differential loop (0.78 to 0.81 against 0.92), which
+stands in `signoff/pending` with its three attempts. Each drawn block's own configuration ends
+`SIGNOFF PASS`. The Gm of every corner lies within 1 dB of tt (`tools/gm_spread.py`: +0.89 dB at
+ff_cold). The crossings of the corners are in `doc/crossings.md`, where return_difference is the
+only row missed. Full conversion arrives 868 ns after en at every corner, inside the row's 1000 ns
+but not the 800 ns that the plan budgets, which also stands in `signoff/pending`.
 
 | Row | Unit | Netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| gain_range | dB | core extracted | 16.75 | 16.74 | 16.79 | 16.69 | 16.57 |
-| gain_monotonic | dB | core extracted | 0.5334 | 0.5343 | 0.5331 | 0.5322 | 0.5184 |
-| gain_step | dB | core extracted | 0.5546 | 0.5621 | 0.5633 | 0.5478 | 0.5552 |
-| pole | MHz | core extracted | 9.525 | 7.896 | 7.632 | 12.77 | 12.61 |
-| im3 | dBc | core extracted | -64.64 | -68.49 | -61.7 | -66.38 | -56.73 |
-| gm_corners | mS | core extracted | 4.072 | 3.841 | 3.646 | 4.496 | 4.151 |
-| wakeup | ns | core extracted | 435.1 | 595.6 | 489.6 | 454.1 | 475.1 |
-| offset | % | core extracted | -2.806 |  |  |  |  |
-| power | mW | core extracted | 10.9 |  |  |  |  |
-| im3_stretch | dBc | core extracted | -64.64 | -68.49 | -61.7 | -66.38 | -56.73 |
-| noise_100mhz | dBc/Hz | core extracted | -153 | -153.1 | -152.6 | -153.3 | -152.7 |
-| function_tt | mS | core extracted | 4.072 |  |  |  |  |
-| pm_opamp | deg | core extracted | 89.7 | 93.09 | 91.8 | 87.26 | 88.9 |
-| pm_cmfb | deg | core extracted | 71.12 | 75.3 | 74.27 | 66.79 | 67.41 |
+| gain_range | dB | core extracted | 16.81 | 16.73 | 16.79 | 16.73 | 16.55 |
+| gain_monotonic | dB | core extracted | 0.534 | 0.5346 | 0.5337 | 0.5327 | 0.5183 |
+| gain_step | dB | core extracted | 0.5594 | 0.5642 | 0.5638 | 0.5509 | 0.5543 |
+| pole | MHz | core extracted | 9.283 | 7.755 | 7.459 | 12.36 | 12.17 |
+| im3 | dBc | core extracted | -66.01 | -65.52 | -61.06 | -66.89 | -56.08 |
+| gm_corners | mS | core extracted | 4.016 | 3.846 | 3.632 | 4.447 | 4.128 |
+| wakeup | ns | core extracted | 512.6 | 637.6 | 535.6 | 487.6 | 456.2 |
+| offset | % | core extracted | 2.561 |  |  |  |  |
+| power | mW | core extracted | 10.91 |  |  |  |  |
+| im3_stretch | dBc | core extracted | -66.01 | -65.52 | -61.06 | -66.89 | -56.08 |
+| noise_100mhz | dBc/Hz | core extracted | -154.1 | -154.3 | -153.7 | -154.4 | -153.8 |
+| function_tt | mS | core extracted | 4.016 |  |  |  |  |
+| pm_opamp | deg | core extracted | 77.33 | 79.55 | 78.7 | 75.8 | 78.44 |
+| pm_cmfb | deg | core extracted | 62.36 | 66.55 | 65.98 | 57.74 | 59.23 |
 | startup_current | uA | schematic | 19.74 | 14.71 | 19.53 | 20.63 | 27.53 |
-| startup_time | ns | schematic | 174 | 188.5 | 155.6 | 167.6 | 127.8 |
-| model_gm | dB | model, core extracted | -0.002211 | -0.02288 | -0.009014 | -0.01057 | -0.004931 |
+| startup_time | ns | schematic | 179 | 195.1 | 159.6 | 173.4 | 130.8 |
+| model_gm | dB | model, core extracted | -0.00523 | -0.002156 | 0.0009989 | -0.01227 | -0.002583 |
 | logic_bench |  | RTL | 0 |  |  |  |  |
 | logic_reset |  | RTL | 0 |  |  |  |  |
 | flow_violations |  | routed layout | 0 |  |  |  |  |
-| flow_setup | ns | routed layout | 18.13 |  |  |  |  |
-| flow_hold | ns | routed layout | 0.1986 |  |  |  |  |
-| pole_stopband | dB | core extracted | 19.63 | 20.34 | 20.14 | 18.57 | 18.49 |
-| wake_cm | mV | core extracted | 2.429 | 0.1052 | 15.37 | 9.635 | 12.52 |
-| chain_settled | dB | core extracted | 0.007271 | 0.001589 | 0.007306 | 0.006537 | 0.008648 |
-| model_pole | MHz | model, core extracted | 9.525 | 7.896 | 7.632 | 12.08 | 11.4 |
+| flow_setup | ns | routed layout | 18.15 |  |  |  |  |
+| flow_hold | ns | routed layout | 0.1785 |  |  |  |  |
+| pole_stopband | dB | core extracted | 24.89 | 25.01 | 25.55 | 23.28 | 23.48 |
+| pole_peak | dB | core extracted | 0 | 0.9088 | 0.426 | 0 | 0 |
+| return_difference |  | core extracted | 0.7979 | 0.782 | 0.7957 | 0.7982 | 0.8141 |
+| wake_cm | mV | core extracted | 11.93 | 4.502 | 11.55 | 0.1421 | 9.595 |
+| wake_cmfb_error | mV | core extracted | 1.534 | 3.112 | 4.405 | 4.116 | 7.699 |
+| wake_vcm | mV | core extracted | 13.46 | 1.39 | 7.14 | 4.258 | 1.896 |
+| wake_residual | dB | core extracted | 0.003217 | 0.03661 | 0.0005858 | 0.001683 | 0.003739 |
+| full_conversion | ns | core extracted | 867.7 | 868.3 | 868.3 | 867.4 | 867.4 |
+| chain_settled | dB | core extracted | 0.008103 | 0.007234 | 0.009082 | 0.006774 | 0.009195 |
+| model_pole | MHz | model, core extracted | 9.283 | 7.755 | 7.459 | 11.7 | 10.85 |
 
 | Row | Limit |
 |---|---|
@@ -91,7 +102,11 @@ transistors with bcs passives and 85 C, is still missed and listed in `signoff/p
 | model_gm | model within 0.5 dB of the transistor chain, Gm at code 31 |
 | logic_bench, logic_reset | no failure, no unknown output after reset |
 | flow_violations, flow_setup, flow_hold | no violation after routing, slack at least 0 ns at slow and fast with 5% derate |
-| pole_stopband, wake_cm, chain_settled, model_pole (our own) | at least 13 dB at 100 MHz, code 0; within 30 mV of 0.35 V; at most 0.05 dB; 7 to 13 MHz |
+| pole_stopband, pole_peak (our own) | at code 0, the worst level from 100 MHz to 1 GHz at least 13 dB below DC and at most 1 dB above the level at 100 MHz |
+| return_difference (our own) | smallest \|1 + T\| of the differential loop over frequency at least 0.92, worst of 32 codes |
+| wake_cm, wake_cmfb_error, wake_vcm (our own) | output common mode within 30 mV of 0.35 V, within 15 mV of vcm, and vcm within 15 mV of 0.35 V |
+| wake_residual, full_conversion, chain_settled (our own) | mirrored current at lo_en within 0.05 dB of final; en to full conversion at most 1000 ns; at most 0.05 dB |
+| model_pole (our own) | 7 to 13 MHz |
 
 ![gain against code](doc/plots/gain_code.png) ![mirrored current against frequency](doc/plots/pole.png)
 

@@ -67,42 +67,50 @@ details.
 
 | Row | Unit | Netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| gain_range | dB | core extracted | 16.75 | 16.74 | 16.79 | 16.69 | 16.57 |
-| gain_monotonic | dB | core extracted | 0.5334 | 0.5343 | 0.5331 | 0.5322 | 0.5184 |
-| gain_step | dB | core extracted | 0.5546 | 0.5621 | 0.5633 | 0.5478 | 0.5552 |
-| pole | MHz | core extracted | 9.525 | 7.896 | 7.632 | 12.77 | 12.61 |
-| im3 | dBc | core extracted | -64.64 | -68.49 | -61.7 | -66.38 | -56.73 |
-| gm_corners | mS | core extracted | 4.072 | 3.841 | 3.646 | 4.496 | 4.151 |
-| wakeup | ns | core extracted | 435.1 | 595.6 | 489.6 | 454.1 | 475.1 |
-| offset | % | core extracted | -2.806 |  |  |  |  |
-| power | mW | core extracted | 10.9 |  |  |  |  |
-| im3_stretch | dBc | core extracted | -64.64 | -68.49 | -61.7 | -66.38 | -56.73 |
-| noise_100mhz | dBc/Hz | core extracted | -153 | -153.1 | -152.6 | -153.3 | -152.7 |
-| function_tt | mS | core extracted | 4.072 |  |  |  |  |
-| pm_opamp | deg | core extracted | 89.7 | 93.09 | 91.8 | 87.26 | 88.9 |
-| pm_cmfb | deg | core extracted | 71.12 | 75.3 | 74.27 | 66.79 | 67.41 |
+| gain_range | dB | core extracted | 16.81 | 16.73 | 16.79 | 16.73 | 16.55 |
+| gain_monotonic | dB | core extracted | 0.534 | 0.5346 | 0.5337 | 0.5327 | 0.5183 |
+| gain_step | dB | core extracted | 0.5594 | 0.5642 | 0.5638 | 0.5509 | 0.5543 |
+| pole | MHz | core extracted | 9.283 | 7.755 | 7.459 | 12.36 | 12.17 |
+| im3 | dBc | core extracted | -66.01 | -65.52 | -61.06 | -66.89 | -56.08 |
+| gm_corners | mS | core extracted | 4.016 | 3.846 | 3.632 | 4.447 | 4.128 |
+| wakeup | ns | core extracted | 512.6 | 637.6 | 535.6 | 487.6 | 456.2 |
+| offset | % | core extracted | 2.561 |  |  |  |  |
+| power | mW | core extracted | 10.91 |  |  |  |  |
+| im3_stretch | dBc | core extracted | -66.01 | -65.52 | -61.06 | -66.89 | -56.08 |
+| noise_100mhz | dBc/Hz | core extracted | -154.1 | -154.3 | -153.7 | -154.4 | -153.8 |
+| function_tt | mS | core extracted | 4.016 |  |  |  |  |
+| pm_opamp | deg | core extracted | 77.33 | 79.55 | 78.7 | 75.8 | 78.44 |
+| pm_cmfb | deg | core extracted | 62.36 | 66.55 | 65.98 | 57.74 | 59.23 |
 | startup_current | uA | schematic | 19.74 | 14.71 | 19.53 | 20.63 | 27.53 |
-| startup_time | ns | schematic | 174 | 188.5 | 155.6 | 167.6 | 127.8 |
-| model_gm | dB | model, core extracted | -0.002211 | -0.02288 | -0.009014 | -0.01057 | -0.004931 |
+| startup_time | ns | schematic | 179 | 195.1 | 159.6 | 173.4 | 130.8 |
+| model_gm | dB | model, core extracted | -0.00523 | -0.002156 | 0.0009989 | -0.01227 | -0.002583 |
 | logic_bench |  | RTL | 0 |  |  |  |  |
 | logic_reset |  | RTL | 0 |  |  |  |  |
 | flow_violations |  | routed layout | 0 |  |  |  |  |
-| flow_setup | ns | routed layout | 18.13 |  |  |  |  |
-| flow_hold | ns | routed layout | 0.1986 |  |  |  |  |
-| pole_stopband | dB | core extracted | 19.63 | 20.34 | 20.14 | 18.57 | 18.49 |
-| wake_cm | mV | core extracted | 2.429 | 0.1052 | 15.37 | 9.635 | 12.52 |
-| chain_settled | dB | core extracted | 0.007271 | 0.001589 | 0.007306 | 0.006537 | 0.008648 |
-| model_pole | MHz | model, core extracted | 9.525 | 7.896 | 7.632 | 12.08 | 11.4 |
+| flow_setup | ns | routed layout | 18.15 |  |  |  |  |
+| flow_hold | ns | routed layout | 0.1785 |  |  |  |  |
+| pole_stopband | dB | core extracted | 24.89 | 25.01 | 25.55 | 23.28 | 23.48 |
+| pole_peak | dB | core extracted | 0 | 0.9088 | 0.426 | 0 | 0 |
+| return_difference |  | core extracted | 0.7979 | 0.782 | 0.7957 | 0.7982 | 0.8141 |
+| wake_cm | mV | core extracted | 11.93 | 4.502 | 11.55 | 0.1421 | 9.595 |
+| wake_cmfb_error | mV | core extracted | 1.534 | 3.112 | 4.405 | 4.116 | 7.699 |
+| wake_vcm | mV | core extracted | 13.46 | 1.39 | 7.14 | 4.258 | 1.896 |
+| wake_residual | dB | core extracted | 0.003217 | 0.03661 | 0.0005858 | 0.001683 | 0.003739 |
+| full_conversion | ns | core extracted | 867.7 | 868.3 | 868.3 | 867.4 | 867.4 |
+| chain_settled | dB | core extracted | 0.008103 | 0.007234 | 0.009082 | 0.006774 | 0.009195 |
+| model_pole | MHz | model, core extracted | 9.283 | 7.755 | 7.459 | 11.7 | 10.85 |
 
 The table is printed by `tools/corner_table.py` from the values of the `signoff run
-signoff/txmod.toml` in one `bash .ci/run` on a fresh clone of commit 11e04fa, which ended
-`SIGNOFF PASS`. The analog rows hold the core with the opamp, CMFB, mirror and RL array extracted
+signoff/txmod.toml` in one `bash .ci/run` on a fresh clone of commit f31350b, which ended
+`SIGNOFF OPEN` with every locked row met and our own row return_difference missed (listed in
+signoff/pending). The analog rows hold the core with the opamp, CMFB, mirror and RL array extracted
 from their layouts ("core extracted"), and the start-up rows hold tx_bias alone, a schematic.
 model_gm is the model fitted at each corner against a transistor chain at code 31 of the same
 corner, and model_pole is the model's fitted pole. The logic rows come from Icarus on the RTL and
 the flow rows from the routed tx_control, each run once, so their figure stands in the tt column.
 offset is three sigma of 50 seeded mismatch samples at tt, and power is at tt only, as the
-specification asks. pole is the code (0 or 31) furthest from 10 MHz. pole_stopband, wake_cm,
+specification asks. pole is the code (0 or 31) furthest from 10 MHz. pole_stopband, pole_peak,
+return_difference, wake_cm, wake_cmfb_error, wake_vcm, wake_residual, full_conversion,
 chain_settled and model_pole are our own rows. noise_100mhz is an estimate from .noise of the
 baseband path, because ngspice has no periodic noise analysis.
 
@@ -141,7 +149,7 @@ transistors. The two-tone and the code sweep of every corner are in `doc/model_r
 | tx_opamp (150 x 137 um) | tx_rl_array (146 x 74 um) |
 |---|---|
 | ![tx_opamp](plots/tx_opamp.png) | ![tx_rl_array](plots/tx_rl_array.png) |
-| tx_mirror (187 x 31 um) | tx_cmfb (105 x 53 um) |
+| tx_mirror (187 x 31 um) | tx_cmfb (105 x 54 um) |
 | ![tx_mirror](plots/tx_mirror.png) | ![tx_cmfb](plots/tx_cmfb.png) |
 
 The four drawn blocks take 0.043 mm² together, by their bounding boxes in the GDS of
@@ -160,6 +168,6 @@ startup bench.
 | Output stage (M3/M4) | 1.05 mA a side |
 | Compensation followers | 0.35 mA a side |
 | Mirror copies (K = 2) | about 2.1 mA a side into the quad |
-| Output common mode | 0.35 V |
+| Output common mode | 0.362 V, with vcm at 0.363 V (wake bench, core extracted) |
 | RL at code 31 / code 0 | 302 Ohm / 3.64 kOhm (the table of tools/gen_rl_array.py at tt) |
 | Output-node shunt Gsh | 488 uS a side at tt, 427 uS at ss_hot (pole bench, codes 0 and 31) |

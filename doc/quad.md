@@ -55,9 +55,9 @@ are the means while the LO runs, not the values that the search set. The bench p
 
 | Corner | I_mp (mA) | I_mn (mA) | eta | mp_v (V) |
 |--------|-----------|-----------|-----|----------|
-| tt | 2.767 | 1.758 | 1.264 | 0.481 |
-| ss_cold | 2.193 | 1.283 | 1.348 | 0.397 |
-| ff_hot | 3.547 | 2.455 | 1.188 | 0.574 |
+| tt | 2.760 | 1.754 | 1.264 | 0.482 |
+| ss_cold | 2.187 | 1.279 | 1.348 | 0.397 |
+| ff_hot | 3.539 | 2.450 | 1.188 | 0.575 |
 
 Figures from `signoff sim signoff/txmod.toml eta --corner tt` (and `--corner ss_cold`,
 `--corner ff_hot`), with the core's operating point on the extracted opamp, CMFB, mirror and RL
@@ -150,7 +150,7 @@ limit it to 1. It should not take the present figure unchanged, for three reason
 
 1. The architecture's Gm formula multiplies eta by the copy current of a static run. The bench
    divides by the mean of I_mp - I_mn while the LO runs, which at tt is 2.7% below the static
-   current (0.981 mA against 1.008 mA for half the difference of the two cases), because the mean
+   current (0.979 mA against 1.006 mA for half the difference of the two cases), because the mean
    source voltage drops and the copies have finite output resistance. Referred to the static
    current, the same runs give 1.230 at tt, 1.307 at ss_cold and 1.161 at ff_hot.
 2. The earlier bench's copies (one 300 um device at 2.5 mA, plus and minus 1.48 mA) differed from

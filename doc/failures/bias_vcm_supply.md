@@ -17,3 +17,5 @@ The new reference takes vdd out of the path. The buffer now holds its divider ta
 | ff_wcs_cold, ff_wcs_hot (1.26 V) | 0.349, 0.342 | 0.346, 0.343 |
 
 Both columns are from the startup bench (`signoff sim ... startup --corner NAME`, with `--at vdd=...` for the other supply and signoff/side/crossings.toml for the crossings). vcm now stays within 8 mV of 0.35 V at every point. What is left comes from the typical models, which put the threshold difference a little above the middle of ss and ff. The price is a slower vcm step response (about twice the settling time), 2.5 uA more supply current at tt, and about three times the estimated mismatch of the old reference, which has not been simulated yet.
+
+The after column is the reference centred on 0.35 V. With it, the output common mode at ff_hot fell by about 10 mV against the first reference, and IM3 at code 0 there read -54.8 dBc, just outside the stretch row of -55 dBc that the first reference met at every corner. Xr_f2 was then shortened from 131.2 to 128.6 um, which lifts vcm by about 6 mV everywhere (0.349 to 0.364 V over the fifteen points) and brings IM3 at ff_hot back to -56.1 dBc.

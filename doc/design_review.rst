@@ -268,7 +268,7 @@ README, the crossings are `make crossings` (doc/crossings.md).
        difference of a PMOS and an NMOS diode times 3.3 and no longer leans on vdd
        (doc/failures/bias_vcm_supply.md). Own rows wake_cmfb_error and wake_vcm hold the two budgets. The
        CMFB's error reads at most 12 mV and vcm lies within 13.5 mV of 0.35 V at every corner and
-       crossing, and wake_cm at most 15 mV.
+       crossing, and wake_cm at most 21 mV (ss with bcs passives, 85 C).
      - wake bench at every corner; crossings
    * - D4, X4
      - Full conversion unheld: lo_en 922 to 925 ns after en and the wake bench tied the LO driver

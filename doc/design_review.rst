@@ -314,7 +314,8 @@ README, the crossings are `make crossings` (doc/crossings.md).
      - minor
      - Not closed. With the maximum step at 2 ps ngspice stopped on 'timestep too small' in the
        chain bench at ss_cold and ff_hot and in the power bench at ff_hot (decks of the earlier
-       commit). Power at ss_cold moved by 0.07% (7.317 against 7.312 mW). Listed in signoff/pending.
+       commit), and in both benches at ff_hot on the present decks. Power at ss_cold moved by 0.07%
+       (7.317 against 7.312 mW). Listed in signoff/pending.
      - chain and power benches
    * - S5
      - The pole row's words in the lock changed, and signoff/txmod.limits.toml was no longer its copy.

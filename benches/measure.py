@@ -407,6 +407,9 @@ def power(folder):
 
 WAKE_QUIET_SHARE = 0.05
 WAKE_QUIET_WINDOW = 10e-9
+WAKE_DRIFT_WINDOW = 100e-9
+WAKE_FINE_DB = 0.05
+WAKE_DRIFT_SPAN = 500e-9
 
 
 def wake(folder):
@@ -427,12 +430,20 @@ def wake(folder):
         raise MeasureError(f"mirrored current {residual * 1e6:.1f} uA before en, "
                            f"{100 * residual / abs(final):.1f}% of its final value")
     figure("t_wake_ns", (last_outside(t, current, final, 0.5, t_en) - t_en) * 1e9)
+    figure("t_fine_ns", (last_outside(t, current, final, WAKE_FINE_DB, t_en) - t_en) * 1e9)
 
     t_lo = crossing(t, column(data, "lo_en"), 0.6, after=t_en)
     at_lo = float(np.interp(t_lo, t, current))
     if at_lo * final <= 0:
         raise MeasureError(f"mirrored current {at_lo * 1e6:.1f} uA at lo_en, not of the final sign")
     figure("residual_lo_db", abs(20 * math.log10(at_lo / final)))
+
+    # drift of the last 500 ns, which shows whether the end of the record is final
+    late = average(t, current, t[-1] - WAKE_DRIFT_WINDOW, t[-1])
+    earlier = average(t, current, t[-1] - WAKE_DRIFT_SPAN - WAKE_DRIFT_WINDOW, t[-1] - WAKE_DRIFT_SPAN)
+    if late * earlier <= 0:
+        raise MeasureError("mirrored current changes sign in the last 600 ns")
+    figure("end_drift_db", abs(20 * math.log10(late / earlier)))
 
     common = (column(data, "outp")[-1] + column(data, "outn")[-1]) / 2
     vcm = float(column(data, "vcm")[-1])

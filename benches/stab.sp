@@ -13,9 +13,9 @@ stab: differential and common-mode loop gain by Tian probes, every code
 + v(xcore.mp)=0.559 v(xcore.outn)=0.348 v(xcore.outp)=0.348 v(sumn)=0.299 v(inn)=0.299 v(sump)=0.299
 + v(inp)=0.299 v(xcore.vbn)=0.490 v(xcore.vbp)=0.545 v(xcore.vcm)=0.350 v(xcore.vcn)=0.744
 + v(xcore.vcp)=0.278 v(xcore.xamp.f1)=0.200 v(xcore.xamp.f2)=0.200 v(xcore.xamp.fo1)=0.805
-+ v(xcore.xamp.fo2)=0.805 v(xcore.xamp.lb)=0.530 v(xcore.xamp.lg1)=0.530 v(xcore.xamp.lg2)=0.530
++ v(xcore.xamp.fo2)=0.805 v(xcore.xamp.lb)=0.530 v(xcore.xamp.lg)=0.530
 + v(xcore.xamp.nref)=0.316 v(xcore.xamp.ntr)=0.334 v(xcore.xamp.ob)=0.744 v(xcore.xamp.r1)=0.530
-+ v(xcore.xamp.r2)=0.530 v(xcore.xamp.rtail)=0.825 v(xcore.xamp.t1)=0.819 v(xcore.xamp.t2)=0.819
++ v(xcore.xamp.rtail)=0.825 v(xcore.xamp.t1)=0.819 v(xcore.xamp.t2)=0.819
 + v(xcore.xamp.tail)=0.824 v(xcore.xamp.tb)=0.722 v(xcore.xamp.u1)=0.900 v(xcore.xamp.u2)=0.900
 + v(xcore.xamp.vcl)=0.571 v(xcore.xamp.xa)=0.192 v(xcore.xamp.xr)=0.201 v(xcore.xamp.z1)=0.805
 + v(xcore.xamp.z2)=0.805 v(xcore.xbias.cz)=0.350 v(xcore.xbias.gcn)=0.377 v(xcore.xbias.gcp)=0.701

@@ -6,9 +6,9 @@
 + v(xs.xdut.xcore.vbn)=0.490 v(xs.xdut.xcore.vbp)=0.545 v(xs.xdut.xcore.vcm)=0.350
 + v(xs.xdut.xcore.vcn)=0.744 v(xs.xdut.xcore.vcp)=0.278 v(xs.xdut.xcore.xamp.f1)=0.200
 + v(xs.xdut.xcore.xamp.f2)=0.200 v(xs.xdut.xcore.xamp.fo1)=0.805 v(xs.xdut.xcore.xamp.fo2)=0.805
-+ v(xs.xdut.xcore.xamp.lb)=0.530 v(xs.xdut.xcore.xamp.lg1)=0.530 v(xs.xdut.xcore.xamp.lg2)=0.530
++ v(xs.xdut.xcore.xamp.lb)=0.530 v(xs.xdut.xcore.xamp.lg)=0.530
 + v(xs.xdut.xcore.xamp.nref)=0.316 v(xs.xdut.xcore.xamp.ntr)=0.334 v(xs.xdut.xcore.xamp.ob)=0.744
-+ v(xs.xdut.xcore.xamp.r1)=0.530 v(xs.xdut.xcore.xamp.r2)=0.530 v(xs.xdut.xcore.xamp.rtail)=0.825
++ v(xs.xdut.xcore.xamp.r1)=0.530 v(xs.xdut.xcore.xamp.rtail)=0.825
 + v(xs.xdut.xcore.xamp.t1)=0.819 v(xs.xdut.xcore.xamp.t2)=0.819 v(xs.xdut.xcore.xamp.tail)=0.824
 + v(xs.xdut.xcore.xamp.tb)=0.722 v(xs.xdut.xcore.xamp.u1)=0.900 v(xs.xdut.xcore.xamp.u2)=0.900
 + v(xs.xdut.xcore.xamp.vcl)=0.571 v(xs.xdut.xcore.xamp.xa)=0.192 v(xs.xdut.xcore.xamp.xr)=0.201

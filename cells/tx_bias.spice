@@ -34,10 +34,15 @@ Xcn_ra vcn gcn vss rppd w=0.5u l=195u b=0  $ ratio sets vcn-vbn
 Xcn_rb gcn vss vss rppd w=0.5u l=200u b=0  $ about 3.5 uA
 
 * vcp, Vsg multiplier
-Xcp_src vcp vbn vss vss sg13_lv_nmos w=0.7u l=1u  $ 6 uA, slews the vcp load
-Xcp_m vcp gcp vdd vdd sg13_lv_pmos w=4u l=1u  $ wide for gm, vcp settles faster
-Xcp_rb vdd gcp vss rppd w=0.5u l=600u b=0  $ about 1.5 uA
-Xcp_ra gcp vcp vss rppd w=0.5u l=510u b=0  $ ratio sets vbp-vcp
+* The line carries about 5 pF of cascode gates in tx_opamp. It must come down from vdd within the
+* CMFB wait and take back the charge that the load cascodes throw onto it when the outputs jump at
+* release, so the multiplier runs at five times the current its value needs. Xcp_ri gives the line
+* back the impedance of a 6 uA branch above a few MHz, which the common-mode loop's margin needs.
+Xcp_src vcpg vbn vss vss sg13_lv_nmos w=3.5u l=1u ng=5  $ 30 uA, slews the vcp load
+Xcp_m vcpg gcp vdd vdd sg13_lv_pmos w=20u l=1u ng=5  $ wide for gm, same density as a 6 uA branch
+Xcp_rb vdd gcp vss rppd w=0.5u l=120u b=0  $ about 8 uA
+Xcp_ra gcp vcpg vss rppd w=0.5u l=102u b=0  $ ratio sets vbp-vcp
+Xcp_ri vcpg vcp vss rppd w=0.5u l=54u b=0  $ about 30 kOhm, with the line about 150 ns
 
 * vcm reference
 * The buffer holds the tap f at Vsg(Xr_p) - Vgs(Xr_n) and vcm at 3.3 times f. Both thresholds

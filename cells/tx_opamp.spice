@@ -62,22 +62,19 @@ XMK2 gp vcp t2 vdd sg13_lv_pmos w=150u l=0.5u ng=15      $ matches XMK1
 
 * output stage loads, off while en is low
 * The loads take their gate from a local diode, not from vbp, so the charge of their large gates
-* does not upset the other vbp copies at release. The gates are pulled to vdd in hold and ramp
-* down through XRs1/XRs2 on release, so the loads come in over about 50 ns.
+* does not upset the other vbp copies at release. Both loads hang on one gate node and see the same
+* gate voltage all through the release. In hold the node is pulled to vdd. On release it joins the
+* diode, whose 100 uA sink takes the gate charge down, so the loads come in over about 50 ns.
 XMEi enb en vss vss sg13_lv_nmos w=1u l=0.13u            $ enable inverter
 XMEp enb en vdd vdd sg13_lv_pmos w=2u l=0.13u            $ enable inverter
 XMLs lb vbn vss vss sg13_lv_nmos w=10u l=1u ng=2         $ 100 uA, five vbn reference fingers
 XMLd lb lb vdd vdd sg13_lv_pmos w=50u l=2u ng=10         $ load diode, a tenth of XML1
-XMH1 lg1 en vdd vdd sg13_lv_pmos w=2u l=0.13u            $ holds load 1 off
-XMH2 lg2 en vdd vdd sg13_lv_pmos w=2u l=0.13u            $ holds load 2 off
-XMTn1 lb en r1 vss sg13_lv_nmos w=1u l=0.13u             $ pass gate to the load diode, no current in hold
-XMTp1 lb enb r1 vdd sg13_lv_pmos w=2u l=0.13u            $ pass gate to the load diode
-XMTn2 lb en r2 vss sg13_lv_nmos w=1u l=0.13u             $ pass gate to the load diode
-XMTp2 lb enb r2 vdd sg13_lv_pmos w=2u l=0.13u            $ pass gate to the load diode
-XRs1 r1 lg1 vss rppd w=0.5u l=4.6u b=1                   $ about 5 kOhm, with the load gate about 50 ns
-XRs2 r2 lg2 vss rppd w=0.5u l=4.6u b=1                   $ matches XRs1
-XML1 u1 lg1 vdd vdd sg13_lv_pmos w=500u l=2u ng=100      $ 1.0 mA load of M3, l 2 um because its mismatch is copied twice
-XML2 u2 lg2 vdd vdd sg13_lv_pmos w=500u l=2u ng=100      $ matches XML1
+XMH lg en vdd vdd sg13_lv_pmos w=4u l=0.13u              $ holds both loads off
+XMTn lb en r1 vss sg13_lv_nmos w=8u l=0.13u ng=2         $ pass gate, wide since lb near mid-supply leaves it 0.1 V of overdrive at ss_cold
+XMTp lb enb r1 vdd sg13_lv_pmos w=4u l=0.13u             $ pass gate, conducts while lg is still high
+XRs r1 lg vss rppd w=2u l=4.6u b=1                        $ about 1.5 kOhm, softens the charge step onto lb
+XML1 u1 lg vdd vdd sg13_lv_pmos w=500u l=2u ng=100       $ 1.0 mA load of M3, l 2 um because its mismatch is copied twice
+XML2 u2 lg vdd vdd sg13_lv_pmos w=500u l=2u ng=100       $ matches XML1
 XMLC1 outp vcp u1 vdd sg13_lv_pmos w=300u l=0.5u ng=25   $ cascode, keeps the load's gds out of Gsh
 XMLC2 outn vcp u2 vdd sg13_lv_pmos w=300u l=0.5u ng=25   $ matches XMLC1
 

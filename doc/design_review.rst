@@ -322,6 +322,12 @@ README, the crossings are `make crossings` (doc/crossings.md).
      - minor
      - Copied again from the lock.
      - signoff run (lock check)
+   * - M1
+     - Wake-up at ss_cold, code 0, +400 mV, eight mismatch samples: 848 to 1521 ns.
+     - serious
+     - One load-gate node, a pass gate that conducts there, a stronger vcp line
+       (doc/failures/opamp_load_release.md).
+     - own rows wake_mismatch, wake_mismatch_final
 
 Cases found while building revision 2
 -------------------------------------

@@ -95,8 +95,7 @@ for name, device in devices.items():
 
 PARTNERS = [("XMS1", "XMS2"), ("XMF1", "XMF2"), ("XMC1", "XMC2"), ("XMK1", "XMK2"), ("XMP1", "XMP2"),
             ("XMQ1", "XMQ2"), ("XML1", "XML2"), ("XMLC1", "XMLC2"), ("XMO1", "XMO2"),
-            ("XMOs1", "XMOs2"), ("XMH1", "XMH2"), ("XMTn1", "XMTn2"), ("XMTp1", "XMTp2"),
-            ("XRs1", "XRs2"), ("XRz1", "XRz2")]
+            ("XMOs1", "XMOs2"), ("XRz1", "XRz2")]
 PARTNER = dict(PARTNERS + [(b, a) for a, b in PARTNERS])
 
 cells = {}
@@ -134,7 +133,8 @@ def floorplan(extent):
         return left[::-1] + ["["] + center + ["]"] + right
 
     # the PMOS groups of C1 and C2 end at one distance, so the rail under them agrees
-    c1 = (["XMK2", "XMP2", "XMQ2", "XMR1", "XMH1", "XMTp1"], ["XMK1", "XMP1", "XMQ1", "XMR1", "XMH2", "XMTp2"])
+    # the load gate's hold and release devices serve both sides and sit on the left alone
+    c1 = (["XMK2", "XMP2", "XMQ2", "XMR1", "XMH", "XMTp"], ["XMK1", "XMP1", "XMQ1", "XMR1"])
     c2 = (["XMLC1", "XMEp"], ["XMLC2", "XMCs"])
     reach = max(map(extent, c1 + c2)) + TYPE_GAP
 
@@ -152,8 +152,8 @@ def floorplan(extent):
                    swap={"XM1c": "XM1d", "XM2c": "XM2d"}),
         "N1": sym(["XMAd", "XMR2", "XMAd"], ["XMF1", "XMS1", "~XMS1"]),
         "N2": ["XMTs"] + sym(["XMAc", "XMRc", "XMAc"], ["XMC2", "XMF2", "XMS2", "~XMS2"]) + ["XMCd"],
-        "C1": sym(["XMO1", WELL_GAP, "XMO2"], padded(c1[0]) + ["XMTn1", "XMEi"], padded(c1[1]) + ["XMTn2"]),
-        "C2": sym(["XMO1", WELL_GAP, "XMO2"], padded(c2[0]) + ["XRs1", "XMOb"], padded(c2[1]) + ["XRs2", "XMLs"]),
+        "C1": sym(["XMO1", WELL_GAP, "XMO2"], padded(c1[0]) + ["XMTn", "XMEi"], padded(c1[1])),
+        "C2": sym(["XMO1", WELL_GAP, "XMO2"], padded(c2[0]) + ["XRs", "XMOb"], padded(c2[1]) + ["XMLs"]),
         "O1": sym([extent(o_center)], [TYPE_GAP, "XMOd", "XMOs1", "XMLd"]),
         "O2": sym(o_center, [TYPE_GAP, "XMOd", "XMOs1"]),
         "L1": sym([], ["XML1", "~XML1"]),
@@ -174,7 +174,7 @@ LEVELS = {
     "Pr2": ["f2", "f1", "tail ntr"],
     "N1": ["f1 f2", "xa", "xr"],
     "N2": ["f2", "f1", "tb gp gn", "ntr", "xa", "nref", "xr"],
-    "C1": ["gp gn", "t2 t1", "enb r1 vss r2", "nref", "lg1 lg2", "lb"],
+    "C1": ["gp gn", "t2 t1", "enb r1 vss", "nref", "lg", "lb"],
     "C2": ["outp outn", "u1 u2", "enb vss vcl", "ob lb"],
     "O1": ["fo1 fo2"],
     "O2": ["fo1 fo2"],
@@ -193,13 +193,13 @@ GATES = {
     "N1": ["ntr", "nref"],
     "N2": ["ntr", "nref", "vcl", "vbn"],
     "C1": ["outp outn", "vcp", "vbp", "cmc", "en", "enb"],
-    "C2": ["outp outn", "vcp", "en vbp", "r1 r2", "lg1 lg2", "vbn"],
+    "C2": ["outp outn", "vcp", "en vbp", "r1", "lg", "vbn"],
     "O1": ["ob", "lb"],
     "O2": ["z1 z2", "ob"],
-    "L1": ["lg1 lg2"],
-    "L2": ["lg2", "lg1"],
-    "L3": ["lg2", "lg1"],
-    "L4": ["lg1 lg2"],
+    "L1": ["lg"],
+    "L2": ["lg"],
+    "L3": ["lg"],
+    "L4": ["lg"],
 }
 
 # trunks: net, place (see anchor), lowest and highest row, and "cap" where the trunk goes on up
@@ -213,11 +213,11 @@ TRUNKS = [
     ("gp", "XMC2@N2", "N2", "C2"), ("gn", "XMC1@N2", "N2", "C2"), ("vcl", "XMCs@C2", "N2", "C2"),
     ("vbn", "XMOb@C2-0.45", "N2", "C2"),
     ("outp", "XMO1@C1", "C1", "C2"), ("outn", "XMO2@C1", "C1", "C2"), ("vcp", "XMK2@C1-3", "C1", "C2"),
-    ("en", "XMEp@C2", "C1", "C2"), ("vbp", "XMCs@C2-0.9", "C1", "C2"), ("r1", "XMTn1@C1", "C1", "C2"),
-    ("r2", "XMTn2@C1", "C1", "C2"), ("enb", "XMEi@C1", "C1", "C2"),
+    ("en", "XMEp@C2", "C1", "C2"), ("vbp", "XMCs@C2-0.9", "C1", "C2"), ("r1", "XMTn@C1", "C1", "C2"),
+    ("enb", "XMEi@C1", "C1", "C2"),
     ("fo1", "XMO1@C1+2", "C1", "O2"), ("fo2", "XMO2@C1-2", "C1", "O2"),
     ("vdd", "XMP2@C1", "C1", "O2"), ("vdd", "XMP1@C1", "C1", "O2"),
-    ("lg1", "XMH1@C1", "C1", "L4"), ("lg2", "XMH2@C1", "C1", "L4"), ("lb", "XMLs@C2", "C1", "O1"),
+    ("lg", "XMH@C1", "C1", "L4"), ("lb", "XMLs@C2", "C1", "O1"),
     ("ob", "XMOb@C2+0.45", "C2", "O2"), ("u1", "XMLC1@C2+5", "C2", "L4"), ("u2", "XMLC2@C2-5", "C2", "L4"),
     ("z1", "XRz1@O2", "O2", "O2", "cap"), ("z2", "XRz2@O2", "O2", "O2", "cap"),
 ]

@@ -640,12 +640,14 @@ def test_case_file_reads():
 
 # wake-up
 
-def wake_record(folder, before_share=0.0, outp=0.355, outn=0.335, vcm=0.352, lo_rises=1000e-9):
+def wake_record(folder, before_share=0.0, outp=0.355, outn=0.335, vcm=0.352, lo_rises=1000e-9, tau=400e-9,
+                overshoot=0.0):
     t = np.linspace(0, 2.5e-6, 25001)
     en = 1.2 * np.clip((t - 100e-9) / 0.2e-9, 0, 1)
     lo_en = 1.2 * np.clip((t - lo_rises) / 0.2e-9, 0, 1)
-    # 0.5 mA with a 400 ns time constant from en, and a share of it before en
-    current = 0.5e-3 * np.where(t > 100.1e-9, 1 - np.exp(-(t - 100.1e-9) / 400e-9), 0.0)
+    # 0.5 mA with a time constant from en, from below or from an overshoot, and a share of it before en
+    start = -1.0 if not overshoot else overshoot
+    current = 0.5e-3 * np.where(t > 100.1e-9, 1 + start * np.exp(-(t - 100.1e-9) / tau), 0.0)
     current += 0.5e-3 * before_share * (t <= 100.1e-9)
     ends = {name: np.full_like(t, value) for name, value in (("outp", outp), ("outn", outn), ("vcm", vcm))}
     write(folder / "wake.txt", time=t, iout=current, en=en, lo_en=lo_en, **ends)
@@ -657,6 +659,9 @@ def test_wake_known_answer(tmp_path):
     final = 1 - math.exp(-2400 / 400)
     # the 0.5 dB band is left where 1 - exp(-x) = final * 10^(-0.5/20)
     assert figures["t_wake_ns"] == pytest.approx(-400 * math.log(1 - final * 10 ** (-0.5 / 20)), abs=0.5)
+    # and the 0.05 dB band, which the LO wait is set from
+    assert figures["t_fine_ns"] == pytest.approx(-400 * math.log(1 - final * 10 ** (-0.05 / 20)), abs=0.5)
+    assert figures["t_fine_ns"] > figures["t_wake_ns"] + 700
     at_lo = 1 - math.exp(-899.9 / 400)
     assert figures["residual_lo_db"] == pytest.approx(-20 * math.log10(at_lo / final), abs=0.005)
     assert figures["cm_error_mv"] == pytest.approx(5.0)
@@ -687,6 +692,48 @@ def test_wake_current_before_en_fails(tmp_path):
     assert "before en" in bench_error("wake", tmp_path)
     wake_record(tmp_path, before_share=0.04)
     assert run_bench("wake", tmp_path)["t_wake_ns"] > 1000
+
+
+def mean_of_settling(start, tau, t0, t1):
+    """Average of 1 + start exp(-t / tau) from t0 to t1."""
+    return 1 + start * tau * (math.exp(-t0 / tau) - math.exp(-t1 / tau)) / (t1 - t0)
+
+
+def test_wake_end_drift_known_answer(tmp_path):
+    # windows of 100 ns at the end and 500 ns earlier, times from the 100.1 ns start
+    wake_record(tmp_path)
+    late = mean_of_settling(-1, 400e-9, 2299.9e-9, 2399.9e-9)
+    earlier = mean_of_settling(-1, 400e-9, 1799.9e-9, 1899.9e-9)
+    expected = 20 * math.log10(late / earlier)
+    assert expected == pytest.approx(0.061, abs=0.001)
+    assert run_bench("wake", tmp_path)["end_drift_db"] == pytest.approx(expected, rel=0.01)
+
+
+def test_wake_end_drift_from_either_side(tmp_path):
+    # a current still rising and one still falling from an overshoot read the same drift
+    wake_record(tmp_path, tau=300e-9)
+    rising = run_bench("wake", tmp_path)["end_drift_db"]
+    wake_record(tmp_path, tau=300e-9, overshoot=1.0)
+    falling = run_bench("wake", tmp_path)["end_drift_db"]
+    assert rising > 0 and falling > 0
+    assert falling == pytest.approx(rising, rel=0.05)
+
+    # a settled record reads far less than one with twice the time constant
+    wake_record(tmp_path, tau=100e-9)
+    settled = run_bench("wake", tmp_path)["end_drift_db"]
+    wake_record(tmp_path, tau=200e-9)
+    slower = run_bench("wake", tmp_path)["end_drift_db"]
+    assert settled < 1e-4 < slower
+
+
+def test_wake_end_drift_through_zero_fails(tmp_path):
+    wake_record(tmp_path)
+    data = measure.load(str(tmp_path / "wake.txt"))
+    # the current swings through zero in the last 600 ns
+    late = data["time"] > 1.85e-6
+    data["iout"] = np.where(late & (data["time"] < 2.05e-6), -data["iout"], data["iout"])
+    write(tmp_path / "wake.txt", **data)
+    assert "changes sign" in bench_error("wake", tmp_path)
 
 
 def test_wake_needs_lo_en_and_vcm(tmp_path):

@@ -36,12 +36,16 @@ def main(path):
                 rows[name] = {"unit": record["unit"], "netlist": record["netlist"]}
                 order.append(name)
             where = record["where"]
-            corner = where.split(",")[0]
+            corner = where.split(",")[0].split()[0]
             value = float(record["value"])
+            previous = rows[name].get(corner)
             if "3sigma" in where:
                 # both signs of the three-sigma bound are listed, keep the larger
-                previous = rows[name].get(corner)
                 if previous is not None and abs(float(previous)) >= abs(value):
+                    continue
+            elif " sample " in where:
+                # every mismatch sample is listed, and the rows that have samples are upper limits
+                if previous is not None and float(previous) >= value:
                     continue
             rows[name][corner] = f"{value:.4g}"
     print("| Row | Unit | Netlist | " + " | ".join(CORNERS) + " |")

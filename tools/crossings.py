@@ -37,6 +37,10 @@ CROSSINGS = [
     Crossing("ss_bcs_hot", SIDE, "ss_bcs_hot", [], "ss", "bcs", 85, 1.14),
     Crossing("ff_wcs_cold", SIDE, "ff_wcs_cold", [], "ff", "wcs", -20, 1.26),
     Crossing("ff_wcs_hot", SIDE, "ff_wcs_hot", [], "ff", "wcs", 85, 1.26),
+    Crossing("sf_tt", SIDE, "sf_tt", [], "sf", "typical", 27, 1.2),
+    Crossing("sf_wcs_cold", SIDE, "sf_wcs_cold", [], "sf", "wcs", -20, 1.14),
+    Crossing("fs_tt", SIDE, "fs_tt", [], "fs", "typical", 27, 1.2),
+    Crossing("fs_bcs_hot", SIDE, "fs_bcs_hot", [], "fs", "bcs", 85, 1.14),
 ]
 
 
@@ -167,8 +171,9 @@ def report(runs, benches, path):
     lines += [
         "The five locked corners move transistors, passives, temperature and supply together, with slow",
         "transistors always beside wcs passives at 1.14 V and fast ones beside bcs passives at 1.26 V.",
-        "The crossings pair them the other way round. Every bench that carries a binding row is run once at",
-        "each crossing before the corners count as closed. The runs are made outside CI by `make crossings`",
+        "The crossings pair them the other way round, and the kit's skew corners (sf is slow NMOS with fast",
+        "PMOS, fs the reverse) move the two device types apart. Every bench that carries a binding row is run",
+        "once at each crossing before the corners count as closed. The runs are made outside CI by `make crossings`",
         "(tools/crossings.py), one `signoff sim` a bench and crossing, each in its own folder under",
         "build/crossings/, and this file is written from what they print.",
         "",
@@ -181,9 +186,9 @@ def report(runs, benches, path):
     lines += [
         "",
         "The supply crossings run a locked corner with `--at`, and set vdd_lo as well as vdd, because the LO",
-        "driver would otherwise stay on the corner's own supply. The passive crossings are corners of the",
-        "side configuration signoff/side/crossings.toml, which includes signoff/txmod.toml and is kept out of",
-        "signoff/ so that CI does not run it.",
+        "driver would otherwise stay on the corner's own supply. The passive and skew crossings are corners of",
+        "the side configuration signoff/side/crossings.toml, which includes signoff/txmod.toml and is kept out",
+        "of signoff/ so that CI does not run it. Rows with mismatch samples run their samples at every crossing.",
         "",
     ]
 

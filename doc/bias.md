@@ -4,6 +4,8 @@ tx_bias is a self-biased beta multiplier on an rppd resistor. Xn1 (w=2u l=1u) is
 
 The cascode lines come from Vgs multipliers. In the vcn branch, Xcn_m has its gate on the tap of Xcn_ra/Xcn_rb, so vcn is its Vgs times 1.98. The vcp branch mirrors this on the PMOS side. We used multipliers because the usual diode at four times the current density gives about one overdrive, which in this core grows with temperature. In simulation such a diode gave 0.17 to 0.31 V over the corners, while the multiplied Vgs stays between 0.23 and 0.29 V.
 
+The vcp multiplier runs at 30 uA at tt, five times the current that its value needs, with the same current density as before, so vcp itself did not move. The line carries about 5 pF of cascode gates in tx_opamp. At 6 uA it was still about 0.18 V above its final value when cmfb_en rose at ss_cold, and the load cascodes threw it up to 0.54 V when the outputs jumped at release, which pinched the first stage's top cascodes (doc/failures/opamp_load_release.md). Xcp_ri (about 30 kOhm) sits between the multiplier and the vcp pin. It keeps the line's impedance above a few MHz near that of the old 6 uA branch, because the common-mode loop of the core lost about 2 degrees of margin with the line held stiff.
+
 vcm comes from a two-stage buffer (PMOS input pair, NMOS common-source output with a 36 uA PMOS source, and 0.5 pF Miller compensation with a series rppd) that runs at a gain of about 3.3. Its reference input sits on x, the source of the PMOS diode Xr_p (two units of w=8u l=0.3u at about 3.4 uA) plus the small drop on Xr_s. Its feedback input sits on u, which is the NMOS diode Xr_n (five units of w=1u l=1u at about 1.1 uA) standing on the tap f of the divider Xr_f1/Xr_f2 from vcm. The loop therefore holds f at Vsg(Xr_p) - Vgs(Xr_n), about 0.13 V, and vcm at 3.3 times that.
 
 The reference is a threshold difference. Slow silicon raises both Vsg and Vgs by about 40 mV and fast silicon lowers both, while their difference moves by a few mV only. The PMOS diode runs at about a quarter of the NMOS current density, and this ratio sets the temperature coefficient of the difference close to zero over -20 to 85 C. The supply enters only through the reference current, and both diode currents are ratios of it, so vcm moves by less than 1 mV between 1.14 and 1.26 V. The current of Xr_n flows into f and out through Xr_f2, so Xr_f1 carries an extra drop of that current times an rppd. Xr_s puts the same kind of term back on the reference side. Xr_ps (three units) and Xr_ns (one unit) are the same PMOS on vbp, so the two terms keep their ratio at every corner, and the length of Xr_f2 centres what is left.
@@ -20,7 +22,7 @@ With en high, the weak pull-up Xsu_up lifts node su, and Xkick pulls vbp down un
 
 ## Outputs
 
-The figures below are from `signoff sim signoff/txmod.toml startup --corner NAME` on the schematic of this version (vcm and the 20 uA out step with Xr_f2 at 128.6 um, the other rows before that trim, which moves only vcm), with the loads of benches/tb_bias_load.sp. The 20 uA out figure is the startup deck's record line. The 20 uA in figure and the power-down current are from a separate .op at each point with the same loads, whose 20 uA out figure agrees with the record line within 0.3 mV.
+The figures below are from `signoff sim signoff/txmod.toml startup --corner NAME` on the schematic, with the loads of benches/tb_bias_load.sp. The supply current, the vcp settling, vcm and the 20 uA out step are from this version. The other rows are from the version before the vcp multiplier was strengthened (and before the vcm trim, which moves only vcm), whose reference, vcn and vcm branches are the same. The 20 uA out figure is the startup deck's record line. The 20 uA in figure and the power-down current are from a separate .op at each point with the same loads, whose 20 uA out figure agrees with the record line within 0.3 mV.
 
 | line | tt | ss_cold | ss_hot | ff_cold | ff_hot | required |
 |---|---|---|---|---|---|---|
@@ -31,27 +33,27 @@ The figures below are from `signoff sim signoff/txmod.toml startup --corner NAME
 | vbp - vcp, V | 0.268 | 0.286 | 0.245 | 0.269 | 0.237 | 0.2 to 0.32 |
 | vcm, V | 0.363 | 0.349 | 0.357 | 0.354 | 0.352 | 0.335 to 0.365 |
 | vcm change, 20 uA out / in, mV | -3.2 / +2.0 | -4.2 / +1.9 | -4.0 / +2.4 | -2.7 / +1.7 | -3.1 / +2.2 | within 5 |
-| line settling, vcp / vcm, ns | 152 / 170 | 209 / 224 | 203 / 198 | 104 / 130 | 138 / 163 | 300 |
-| supply current, uA | 96.8 | 72.0 | 96.7 | 100.0 | 135.7 | at most 100 at tt |
+| line settling, vcp / vcm, ns | 106 / 168 | 113 / 224 | 147 / 195 | 80 / 130 | 117 / 162 | 300 |
+| supply current, uA | 120.6 | 87.2 | 117.9 | 126.5 | 172.1 | at most 100 at tt (missed, listed in signoff/pending) |
 
-The line settling times were read from the vectors of the same runs, from en crossing vdd/2 until the line stays within 5% of its swing from the power-down level. vbn and vbp settle in 60 to 106 ns and vcn in 56 to 153 ns. vcm is now as slow as vcp, because the 1.1 uA of Xr_ns has to charge u, which carries Xr_cf and the input gate.
+The line settling times were read from the vectors of the same runs, from en crossing vdd/2 until the line stays within 5% of its swing from the power-down level. vbn and vbp settle in 60 to 106 ns and vcn in 56 to 153 ns. vcm is the slowest line, because the 1.1 uA of Xr_ns has to charge u, which carries Xr_cf and the input gate.
 
-vcm holds at the other supply and with the passives crossed. These runs add `--at vdd=1.14` or `--at vdd=1.26` to the command above, and the crossings use `signoff/side/crossings.toml`.
+vcm holds at the other supply and with the passives crossed. These runs add `--at vdd=1.14` or `--at vdd=1.26` to the command above, and the crossings use `signoff/side/crossings.toml`. vcm, the 20 uA out step and the supply current are from this version (the crossings from `make crossings`), the 20 uA in step from the version before.
 
 | point | vcm, V | 20 uA out / in, mV | supply current, uA |
 |---|---|---|---|
-| tt, 1.14 V | 0.363 | -3.3 / +2.0 | 94.1 |
-| tt, 1.26 V | 0.364 | -3.1 / +2.0 | 99.4 |
-| ss_cold, 1.26 V | 0.348 | -3.4 / +1.8 | 76.9 |
-| ss_hot, 1.26 V | 0.357 | -3.6 / +2.3 | 102.7 |
-| ff_cold, 1.14 V | 0.354 | -2.8 / +1.7 | 94.9 |
-| ff_hot, 1.14 V | 0.352 | -3.2 / +2.2 | 129.0 |
-| ss_bcs_cold (ss, bcs passives, -20 C, 1.14 V) | 0.351 | -2.6 / +1.6 | 92.9 |
-| ss_bcs_hot (ss, bcs passives, 85 C, 1.14 V) | 0.359 | -2.8 / +2.0 | 124.7 |
-| ff_wcs_cold (ff, wcs passives, -20 C, 1.26 V) | 0.352 | -3.8 / +2.0 | 77.3 |
-| ff_wcs_hot (ff, wcs passives, 85 C, 1.26 V) | 0.349 | -4.2 / +2.5 | 103.9 |
+| tt, 1.14 V | 0.363 | -3.3 / +2.0 | 116.6 |
+| tt, 1.26 V | 0.364 | -3.1 / +2.0 | 124.2 |
+| ss_cold, 1.26 V | 0.348 | -3.5 / +1.8 | 93.9 |
+| ss_hot, 1.26 V | 0.357 | -3.7 / +2.3 | 127.1 |
+| ff_cold, 1.14 V | 0.354 | -2.9 / +1.7 | 119.2 |
+| ff_hot, 1.14 V | 0.352 | -3.2 / +2.2 | 162.3 |
+| ss_bcs_cold (ss, bcs passives, -20 C, 1.14 V) | 0.351 | -2.6 / +1.6 | 112.4 |
+| ss_bcs_hot (ss, bcs passives, 85 C, 1.14 V) | 0.359 | -2.8 / +2.0 | 149.7 |
+| ff_wcs_cold (ff, wcs passives, -20 C, 1.26 V) | 0.352 | -3.9 / +2.0 | 98.1 |
+| ff_wcs_hot (ff, wcs passives, 85 C, 1.26 V) | 0.349 | -4.3 / +2.5 | 132.4 |
 
-Over all fifteen points vcm lies between 0.349 and 0.364 V. A .op of the same design at tt with -20 C and 85 C gave 0.351 and 0.353 V.
+Over all fifteen points vcm lies between 0.349 and 0.364 V. A .op of the same design at tt with -20 C and 85 C gave 0.351 and 0.353 V. The kit's skew corners move NMOS and PMOS thresholds apart, and vcm with them: 0.219 V at sf (27 C, 1.2 V) and 0.212 V at sf with wcs passives, -20 C and 1.14 V, 0.503 V at fs and 0.501 V at fs with bcs passives, 85 C and 1.14 V (`make crossings`). This reference does not hold vcm there, and the stab, pole, im3 and model benches stop on their operating-point checks at those points (doc/crossings.md).
 
 ## Startup bench
 

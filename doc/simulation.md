@@ -132,6 +132,8 @@ new figures, with the rows of our own that hold them:
 | stab.return_dm_code, stab.return_cm_code | | code where it occurs | |
 | pole.peak0_db | dB | highest level from 100 MHz to 1 GHz at code 0, less the level at 100 MHz (0 when the response keeps falling) | pole_peak (at most 1 dB) |
 | wake.residual_lo_db | dB | \|20 log10\| of the mirrored current at lo_en against its end-of-run value | wake_residual (at most 0.05 dB) |
+| wake.t_fine_ns | ns | en to the mirrored current within 0.05 dB of its end-of-run value | |
+| wake.end_drift_db | dB | \|20 log10\| of the mean of the last 100 ns against the mean of the 100 ns that end 500 ns earlier, which shows that the end of the run is final | wake_mismatch_final (at most 0.02 dB) |
 | wake.cmfb_error_mv | mV | output common mode against vcm at the end of the run | wake_cmfb_error (at most 15 mV) |
 | wake.vcm_error_mv | mV | vcm against 0.35 V at the end of the run | wake_vcm (at most 15 mV) |
 | chain.t_full_ns | ns | en to full conversion, as above | full_conversion (at most 1000 ns) |

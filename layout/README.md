@@ -76,6 +76,7 @@ checks that no two nets come too close and that every net is in one piece.
 | Folding sinks XMS, XMF | cross-coupled over two rows, dummies at the ends |
 | Output-stage loads XML | cross-coupled over four rows, dummies at the ends |
 | Cascodes, top sources, follower sources, Rz, Cc | mirror-symmetric about the centre line |
+| Load-gate hold switch XMH, pass gate XMTn/XMTp, XRs | left of the centre alone, because they serve both loads through one gate net |
 | Followers XMO1, XMO2 | each in its own n-well, tied to fo1 and fo2 |
 
 The Miller capacitors sit over the top rows, with gp and gn on short Metal5 straps to their

@@ -84,7 +84,7 @@ The bench `sequence` (`benches/sequence.sp`) drives tb_control alone with a 40 M
 
 cmfb_en follows bias_en by 300 ns and lo_en follows cmfb_en by 500 ns at every corner. The drops come in the order lo_en, cmfb_en, bias_en, 25 ns apart.
 
-The LO wait was 22 clocks. It is set from the wake bench's figure residual_lo_db, the mirrored current at the lo_en instant against its end-of-run value. Over the five corners and the six crossings that current comes within 0.05 dB of final 536 to 816 ns after en (ss_cold the latest), so lo_en at about 865 ns after en in the wake bench leaves it at most about 0.035 dB off. chain_settled, which compares two 10 ns windows after lo_en, cannot show this, because a current still rising with a 100 ns time constant barely moves over 10 ns.
+The LO wait was 22 clocks. It is set from the wake bench's figure residual_lo_db, the mirrored current at the lo_en instant against its end-of-run value. In the wake bench's own case, code 31 with +200 mV, that current comes within 0.05 dB of final 504 to 730 ns after en over the five corners and the ten crossings of `make crossings` (slow transistors with bcs passives at 85 C the latest), so lo_en at about 865 ns after en leaves it at most 0.0022 dB off. At code 0 with a full-scale input (+400 mV), the eight mismatch samples of each of those points come within 0.05 dB of final 557 to 798 ns after en (sf with wcs passives at -20 C the latest) and sit at most 0.02 dB off at lo_en. These figures are t_fine_ns and residual_lo_db of the wake bench with the core extracted. chain_settled, which compares two 10 ns windows after lo_en, cannot show this, because a current still rising with a 100 ns time constant barely moves over 10 ns.
 
 ## Logic bench and reset test
 

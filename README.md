@@ -34,58 +34,63 @@ whose parameters the model bench fits from block runs at each corner (`doc/model
 ## Results
 
 Every figure below comes from the `signoff run signoff/txmod.toml` of one `bash .ci/run` on a
-fresh clone of commit f31350b with an empty HOME (five corners: tt is 27 C at 1.2 V, the others are
+fresh clone of commit 7a92e40 with an empty HOME (five corners: tt is 27 C at 1.2 V, the others are
 slow or fast at -20 C or 85 C and 1.14 V or 1.26 V), printed by `tools/corner_table.py`. That run
-took 27 min 3 s on 8 cores, while two other simulations shared the machine (an earlier commit of
-the same design, 339c8bf, took 21 min 56 s). In that run tx_opamp, tx_cmfb, tx_mirror and
-tx_rl_array come from their extracted layouts (Magic, capacitance, fingers merged per schematic
-instance by `make extracted`), and tx_bias, tx_feedback and tx_quad from their schematics ("core
-extracted" in the table). The start-up rows hold tx_bias alone. The model rows set the model
+took 11 min 4 s on 8 cores with no other simulation on the machine. In that run tx_opamp, tx_cmfb,
+tx_mirror and tx_rl_array come from their extracted layouts (Magic, capacitance, fingers merged per
+schematic instance by `make extracted`), and tx_bias, tx_feedback and tx_quad from their schematics
+("core extracted" in the table). The start-up rows hold tx_bias alone. The model rows set the model
 fitted at each corner against a transistor chain of the same corner, and the logic and flow rows
-run once, so their figure stands in the tt column. signoff prints every row of a mixed netlist as
-"on the schematic". The run ends `SIGNOFF OPEN`: every locked row is met and all three planted
+run once, so their figure stands in the tt column. wake_mismatch is the slowest of eight seeded
+mismatch samples at each corner, at code 0 with +400 mV. signoff prints every row of a mixed netlist
+as "on the schematic". The run ends `SIGNOFF OPEN`: every locked row is met and all three planted
 faults of the configuration are caught, and the one row that is not met is our own
 return_difference, the smallest |1 + T| of the differential loop (0.78 to 0.81 against 0.92), which
 stands in `signoff/pending` with its three attempts. Each drawn block's own configuration ends
 `SIGNOFF PASS`. The Gm of every corner lies within 1 dB of tt (`tools/gm_spread.py`: +0.89 dB at
-ff_cold). The crossings of the corners are in `doc/crossings.md`, where return_difference is the
-only row missed. Full conversion arrives 868 ns after en at every corner, inside the row's 1000 ns
-but not the 800 ns that the plan budgets, which also stands in `signoff/pending`.
+ff_cold). The crossings of the corners and the kit's skew corners are in `doc/crossings.md`. At the
+six crossings return_difference is the only row missed. At the skew corners sf and fs the vcm
+reference moves by 130 to 165 mV, so the common-mode rows miss and four benches stop on their
+operating-point checks, which stands in `signoff/pending`. Full conversion arrives 868 ns after en at
+every corner, inside the row's 1000 ns but not the 800 ns that the plan budgets, which also stands
+in `signoff/pending`.
 
 | Row | Unit | Netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| gain_range | dB | core extracted | 16.81 | 16.73 | 16.79 | 16.73 | 16.55 |
-| gain_monotonic | dB | core extracted | 0.534 | 0.5346 | 0.5337 | 0.5327 | 0.5183 |
-| gain_step | dB | core extracted | 0.5594 | 0.5642 | 0.5638 | 0.5509 | 0.5543 |
-| pole | MHz | core extracted | 9.283 | 7.755 | 7.459 | 12.36 | 12.17 |
-| im3 | dBc | core extracted | -66.01 | -65.52 | -61.06 | -66.89 | -56.08 |
-| gm_corners | mS | core extracted | 4.016 | 3.846 | 3.632 | 4.447 | 4.128 |
-| wakeup | ns | core extracted | 512.6 | 637.6 | 535.6 | 487.6 | 456.2 |
-| offset | % | core extracted | 2.561 |  |  |  |  |
-| power | mW | core extracted | 10.91 |  |  |  |  |
-| im3_stretch | dBc | core extracted | -66.01 | -65.52 | -61.06 | -66.89 | -56.08 |
-| noise_100mhz | dBc/Hz | core extracted | -154.1 | -154.3 | -153.7 | -154.4 | -153.8 |
-| function_tt | mS | core extracted | 4.016 |  |  |  |  |
-| pm_opamp | deg | core extracted | 77.33 | 79.55 | 78.7 | 75.8 | 78.44 |
-| pm_cmfb | deg | core extracted | 62.36 | 66.55 | 65.98 | 57.74 | 59.23 |
+| gain_range | dB | core extracted | 16.81 | 16.72 | 16.8 | 16.74 | 16.56 |
+| gain_monotonic | dB | core extracted | 0.5342 | 0.5348 | 0.534 | 0.5328 | 0.5184 |
+| gain_step | dB | core extracted | 0.5525 | 0.5439 | 0.5509 | 0.5476 | 0.5476 |
+| pole | MHz | core extracted | 9.277 | 7.752 | 7.45 | 12.27 | 12.01 |
+| im3 | dBc | core extracted | -66.1 | -65.52 | -61.2 | -66.9 | -56.09 |
+| gm_corners | mS | core extracted | 4.013 | 3.821 | 3.627 | 4.446 | 4.127 |
+| wakeup | ns | core extracted | 487.6 | 528.6 | 504.6 | 469.8 | 456.6 |
+| offset | % | core extracted | 2.183 |  |  |  |  |
+| power | mW | core extracted | 11.09 |  |  |  |  |
+| im3_stretch | dBc | core extracted | -66.1 | -65.52 | -61.2 | -66.9 | -56.09 |
+| noise_100mhz | dBc/Hz | core extracted | -154 | -154.2 | -153.6 | -154.4 | -153.7 |
+| function_tt | mS | core extracted | 4.013 |  |  |  |  |
+| pm_opamp | deg | core extracted | 77.33 | 79.55 | 78.7 | 75.8 | 78.43 |
+| pm_cmfb | deg | core extracted | 62.24 | 66.54 | 65.93 | 57.67 | 58.92 |
 | startup_current | uA | schematic | 19.74 | 14.71 | 19.53 | 20.63 | 27.53 |
-| startup_time | ns | schematic | 179 | 195.1 | 159.6 | 173.4 | 130.8 |
-| model_gm | dB | model, core extracted | -0.00523 | -0.002156 | 0.0009989 | -0.01227 | -0.002583 |
+| startup_time | ns | schematic | 179.4 | 195.8 | 160.7 | 174 | 132 |
+| model_gm | dB | model, core extracted | -0.005174 | -0.002224 | 0.0009043 | -0.01219 | -0.002661 |
 | logic_bench |  | RTL | 0 |  |  |  |  |
 | logic_reset |  | RTL | 0 |  |  |  |  |
 | flow_violations |  | routed layout | 0 |  |  |  |  |
 | flow_setup | ns | routed layout | 18.15 |  |  |  |  |
 | flow_hold | ns | routed layout | 0.1785 |  |  |  |  |
-| pole_stopband | dB | core extracted | 24.89 | 25.01 | 25.55 | 23.28 | 23.48 |
-| pole_peak | dB | core extracted | 0 | 0.9088 | 0.426 | 0 | 0 |
-| return_difference |  | core extracted | 0.7979 | 0.782 | 0.7957 | 0.7982 | 0.8141 |
-| wake_cm | mV | core extracted | 11.93 | 4.502 | 11.55 | 0.1421 | 9.595 |
-| wake_cmfb_error | mV | core extracted | 1.534 | 3.112 | 4.405 | 4.116 | 7.699 |
+| pole_stopband | dB | core extracted | 24.88 | 25 | 25.52 | 23.28 | 23.46 |
+| pole_peak | dB | core extracted | 0 | 0.9101 | 0.4283 | 0 | 0 |
+| return_difference |  | core extracted | 0.7975 | 0.7819 | 0.7955 | 0.7982 | 0.8142 |
+| wake_cm | mV | core extracted | 11.92 | 4.508 | 11.54 | 0.1348 | 9.588 |
+| wake_cmfb_error | mV | core extracted | 1.541 | 3.118 | 4.397 | 4.123 | 7.692 |
 | wake_vcm | mV | core extracted | 13.46 | 1.39 | 7.14 | 4.258 | 1.896 |
-| wake_residual | dB | core extracted | 0.003217 | 0.03661 | 0.0005858 | 0.001683 | 0.003739 |
+| wake_residual | dB | core extracted | 0.0003951 | 0.001516 | 0.001385 | 0.0001404 | 3.357e-05 |
+| wake_mismatch | ns | core extracted | 528.6 | 661.4 | 664.9 | 508.6 | 556.6 |
+| wake_mismatch_final | dB | core extracted | 6.966e-09 | 6.773e-09 | 7.647e-09 | 3.499e-09 | 4.113e-09 |
 | full_conversion | ns | core extracted | 867.7 | 868.3 | 868.3 | 867.4 | 867.4 |
-| chain_settled | dB | core extracted | 0.008103 | 0.007234 | 0.009082 | 0.006774 | 0.009195 |
-| model_pole | MHz | model, core extracted | 9.283 | 7.755 | 7.459 | 11.7 | 10.85 |
+| chain_settled | dB | core extracted | 0.00868 | 0.009326 | 0.01001 | 0.00769 | 0.009316 |
+| model_pole | MHz | model, core extracted | 9.277 | 7.752 | 7.45 | 11.69 | 10.84 |
 
 | Row | Limit |
 |---|---|
@@ -106,6 +111,7 @@ but not the 800 ns that the plan budgets, which also stands in `signoff/pending`
 | return_difference (our own) | smallest \|1 + T\| of the differential loop over frequency at least 0.92, worst of 32 codes |
 | wake_cm, wake_cmfb_error, wake_vcm (our own) | output common mode within 30 mV of 0.35 V, within 15 mV of vcm, and vcm within 15 mV of 0.35 V |
 | wake_residual, full_conversion, chain_settled (our own) | mirrored current at lo_en within 0.05 dB of final; en to full conversion at most 1000 ns; at most 0.05 dB |
+| wake_mismatch, wake_mismatch_final (our own) | wake-up at code 0 with +400 mV on eight seeded mismatch samples at every corner, every sample at most 1000 ns; drift of the mirrored current over the last 500 ns of each record at most 0.02 dB |
 | model_pole (our own) | 7 to 13 MHz |
 
 ![gain against code](doc/plots/gain_code.png) ![mirrored current against frequency](doc/plots/pole.png)

@@ -67,41 +67,43 @@ details.
 
 | Row | Unit | Netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| gain_range | dB | core extracted | 16.81 | 16.73 | 16.79 | 16.73 | 16.55 |
-| gain_monotonic | dB | core extracted | 0.534 | 0.5346 | 0.5337 | 0.5327 | 0.5183 |
-| gain_step | dB | core extracted | 0.5594 | 0.5642 | 0.5638 | 0.5509 | 0.5543 |
-| pole | MHz | core extracted | 9.283 | 7.755 | 7.459 | 12.36 | 12.17 |
-| im3 | dBc | core extracted | -66.01 | -65.52 | -61.06 | -66.89 | -56.08 |
-| gm_corners | mS | core extracted | 4.016 | 3.846 | 3.632 | 4.447 | 4.128 |
-| wakeup | ns | core extracted | 512.6 | 637.6 | 535.6 | 487.6 | 456.2 |
-| offset | % | core extracted | 2.561 |  |  |  |  |
-| power | mW | core extracted | 10.91 |  |  |  |  |
-| im3_stretch | dBc | core extracted | -66.01 | -65.52 | -61.06 | -66.89 | -56.08 |
-| noise_100mhz | dBc/Hz | core extracted | -154.1 | -154.3 | -153.7 | -154.4 | -153.8 |
-| function_tt | mS | core extracted | 4.016 |  |  |  |  |
-| pm_opamp | deg | core extracted | 77.33 | 79.55 | 78.7 | 75.8 | 78.44 |
-| pm_cmfb | deg | core extracted | 62.36 | 66.55 | 65.98 | 57.74 | 59.23 |
+| gain_range | dB | core extracted | 16.81 | 16.72 | 16.8 | 16.74 | 16.56 |
+| gain_monotonic | dB | core extracted | 0.5342 | 0.5348 | 0.534 | 0.5328 | 0.5184 |
+| gain_step | dB | core extracted | 0.5525 | 0.5439 | 0.5509 | 0.5476 | 0.5476 |
+| pole | MHz | core extracted | 9.277 | 7.752 | 7.45 | 12.27 | 12.01 |
+| im3 | dBc | core extracted | -66.1 | -65.52 | -61.2 | -66.9 | -56.09 |
+| gm_corners | mS | core extracted | 4.013 | 3.821 | 3.627 | 4.446 | 4.127 |
+| wakeup | ns | core extracted | 487.6 | 528.6 | 504.6 | 469.8 | 456.6 |
+| offset | % | core extracted | 2.183 |  |  |  |  |
+| power | mW | core extracted | 11.09 |  |  |  |  |
+| im3_stretch | dBc | core extracted | -66.1 | -65.52 | -61.2 | -66.9 | -56.09 |
+| noise_100mhz | dBc/Hz | core extracted | -154 | -154.2 | -153.6 | -154.4 | -153.7 |
+| function_tt | mS | core extracted | 4.013 |  |  |  |  |
+| pm_opamp | deg | core extracted | 77.33 | 79.55 | 78.7 | 75.8 | 78.43 |
+| pm_cmfb | deg | core extracted | 62.24 | 66.54 | 65.93 | 57.67 | 58.92 |
 | startup_current | uA | schematic | 19.74 | 14.71 | 19.53 | 20.63 | 27.53 |
-| startup_time | ns | schematic | 179 | 195.1 | 159.6 | 173.4 | 130.8 |
-| model_gm | dB | model, core extracted | -0.00523 | -0.002156 | 0.0009989 | -0.01227 | -0.002583 |
+| startup_time | ns | schematic | 179.4 | 195.8 | 160.7 | 174 | 132 |
+| model_gm | dB | model, core extracted | -0.005174 | -0.002224 | 0.0009043 | -0.01219 | -0.002661 |
 | logic_bench |  | RTL | 0 |  |  |  |  |
 | logic_reset |  | RTL | 0 |  |  |  |  |
 | flow_violations |  | routed layout | 0 |  |  |  |  |
 | flow_setup | ns | routed layout | 18.15 |  |  |  |  |
 | flow_hold | ns | routed layout | 0.1785 |  |  |  |  |
-| pole_stopband | dB | core extracted | 24.89 | 25.01 | 25.55 | 23.28 | 23.48 |
-| pole_peak | dB | core extracted | 0 | 0.9088 | 0.426 | 0 | 0 |
-| return_difference |  | core extracted | 0.7979 | 0.782 | 0.7957 | 0.7982 | 0.8141 |
-| wake_cm | mV | core extracted | 11.93 | 4.502 | 11.55 | 0.1421 | 9.595 |
-| wake_cmfb_error | mV | core extracted | 1.534 | 3.112 | 4.405 | 4.116 | 7.699 |
+| pole_stopband | dB | core extracted | 24.88 | 25 | 25.52 | 23.28 | 23.46 |
+| pole_peak | dB | core extracted | 0 | 0.9101 | 0.4283 | 0 | 0 |
+| return_difference |  | core extracted | 0.7975 | 0.7819 | 0.7955 | 0.7982 | 0.8142 |
+| wake_cm | mV | core extracted | 11.92 | 4.508 | 11.54 | 0.1348 | 9.588 |
+| wake_cmfb_error | mV | core extracted | 1.541 | 3.118 | 4.397 | 4.123 | 7.692 |
 | wake_vcm | mV | core extracted | 13.46 | 1.39 | 7.14 | 4.258 | 1.896 |
-| wake_residual | dB | core extracted | 0.003217 | 0.03661 | 0.0005858 | 0.001683 | 0.003739 |
+| wake_residual | dB | core extracted | 0.0003951 | 0.001516 | 0.001385 | 0.0001404 | 3.357e-05 |
+| wake_mismatch | ns | core extracted | 528.6 | 661.4 | 664.9 | 508.6 | 556.6 |
+| wake_mismatch_final | dB | core extracted | 6.966e-09 | 6.773e-09 | 7.647e-09 | 3.499e-09 | 4.113e-09 |
 | full_conversion | ns | core extracted | 867.7 | 868.3 | 868.3 | 867.4 | 867.4 |
-| chain_settled | dB | core extracted | 0.008103 | 0.007234 | 0.009082 | 0.006774 | 0.009195 |
-| model_pole | MHz | model, core extracted | 9.283 | 7.755 | 7.459 | 11.7 | 10.85 |
+| chain_settled | dB | core extracted | 0.00868 | 0.009326 | 0.01001 | 0.00769 | 0.009316 |
+| model_pole | MHz | model, core extracted | 9.277 | 7.752 | 7.45 | 11.69 | 10.84 |
 
 The table is printed by `tools/corner_table.py` from the values of the `signoff run
-signoff/txmod.toml` in one `bash .ci/run` on a fresh clone of commit f31350b, which ended
+signoff/txmod.toml` in one `bash .ci/run` on a fresh clone of commit 7a92e40, which ended
 `SIGNOFF OPEN` with every locked row met and our own row return_difference missed (listed in
 signoff/pending). The analog rows hold the core with the opamp, CMFB, mirror and RL array extracted
 from their layouts ("core extracted"), and the start-up rows hold tx_bias alone, a schematic.
@@ -109,8 +111,10 @@ model_gm is the model fitted at each corner against a transistor chain at code 3
 corner, and model_pole is the model's fitted pole. The logic rows come from Icarus on the RTL and
 the flow rows from the routed tx_control, each run once, so their figure stands in the tt column.
 offset is three sigma of 50 seeded mismatch samples at tt, and power is at tt only, as the
-specification asks. pole is the code (0 or 31) furthest from 10 MHz. pole_stopband, pole_peak,
-return_difference, wake_cm, wake_cmfb_error, wake_vcm, wake_residual, full_conversion,
+specification asks. wakeup runs at code 31 with +200 mV, and wake_mismatch is the slowest of eight
+seeded mismatch samples at each corner at code 0 with +400 mV, the hardest case. pole is the code
+(0 or 31) furthest from 10 MHz. pole_stopband, pole_peak, return_difference, wake_cm,
+wake_cmfb_error, wake_vcm, wake_residual, wake_mismatch, wake_mismatch_final, full_conversion,
 chain_settled and model_pole are our own rows. noise_100mhz is an estimate from .noise of the
 baseband path, because ngspice has no periodic noise analysis.
 
@@ -146,7 +150,7 @@ transistors. The two-tone and the code sweep of every corner are in `doc/model_r
 
 ## Layout
 
-| tx_opamp (150 x 137 um) | tx_rl_array (146 x 74 um) |
+| tx_opamp (150 x 135 um) | tx_rl_array (146 x 74 um) |
 |---|---|
 | ![tx_opamp](plots/tx_opamp.png) | ![tx_rl_array](plots/tx_rl_array.png) |
 | tx_mirror (187 x 31 um) | tx_cmfb (105 x 54 um) |

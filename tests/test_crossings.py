@@ -67,6 +67,18 @@ def test_report_gives_the_reason(tmp_path, monkeypatch):
     assert "0 of 1 runs met every binding row" in text
 
 
+def test_report_gives_log_paths_from_the_root(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    run = recorded("ff_hot_1v14", "ff_hot")
+    log = os.path.join(ROOT, "build", "crossings", "model", "core.log")
+    row(run, "wake_cm")["text"] = f"deck core: ngspice exited 1, see {log}"
+    path = tmp_path / "crossings.md"
+    crossings.report([run], ["wake"], str(path))
+    text = path.read_text()
+    assert "see build/crossings/model/core.log" in text
+    assert f"see {log}" not in text
+
+
 def test_main_fails_on_a_row_not_measured(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     monkeypatch.setattr(crossings, "CROSSINGS", [supply_crossing()])

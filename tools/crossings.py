@@ -163,7 +163,9 @@ def stretch_rows(path):
 # report
 
 def cell(text):
-    return str(text).replace("|", "\\|")
+    # signoff and the model bench name some logs by absolute path, which the report gives from the
+    # project's root
+    return str(text).replace(os.getcwd() + os.sep, "").replace("|", "\\|")
 
 
 def report(runs, benches, path):

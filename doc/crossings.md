@@ -276,10 +276,10 @@ of signoff/ so that CI does not run it. Rows with mismatch samples run their sam
 | ss_bcs_hot | model | model_gm | -0.00353828 | dB | met on the schematic | model against the core extracted |
 | ff_wcs_cold | model | model_gm | -0.0069055 | dB | met on the schematic | model against the core extracted |
 | ff_wcs_hot | model | model_gm | -0.00555603 | dB | met on the schematic | model against the core extracted |
-| sf_tt | model | model_gm |  |  | not measured: 1 of 1 runs gave no value: at sf_tt, the command of bench model exited with 1: model bench: deck core: ngspice exited 1, see /work/main/build/crossings/model/sf_tt/spec/model/sf_tt/core.log; see build/crossings/model/sf_tt/spec/model/sf_tt/command.log | model against the core extracted |
-| sf_wcs_cold | model | model_gm |  |  | not measured: 1 of 1 runs gave no value: at sf_wcs_cold, the command of bench model exited with 1: model bench: deck core: ngspice exited 1, see /work/main/build/crossings/model/sf_wcs_cold/spec/model/sf_wcs_cold/core.log; see build/crossings/model/sf_wcs_cold/spec/model/sf_wcs_cold/command.log | model against the core extracted |
-| fs_tt | model | model_gm |  |  | not measured: 1 of 1 runs gave no value: at fs_tt, the command of bench model exited with 1: model bench: deck core: ngspice exited 1, see /work/main/build/crossings/model/fs_tt/spec/model/fs_tt/core.log; see build/crossings/model/fs_tt/spec/model/fs_tt/command.log | model against the core extracted |
-| fs_bcs_hot | model | model_gm |  |  | not measured: 1 of 1 runs gave no value: at fs_bcs_hot, the command of bench model exited with 1: model bench: deck core: ngspice exited 1, see /work/main/build/crossings/model/fs_bcs_hot/spec/model/fs_bcs_hot/core.log; see build/crossings/model/fs_bcs_hot/spec/model/fs_bcs_hot/command.log | model against the core extracted |
+| sf_tt | model | model_gm |  |  | not measured: 1 of 1 runs gave no value: at sf_tt, the command of bench model exited with 1: model bench: deck core: ngspice exited 1, see build/crossings/model/sf_tt/spec/model/sf_tt/core.log; see build/crossings/model/sf_tt/spec/model/sf_tt/command.log | model against the core extracted |
+| sf_wcs_cold | model | model_gm |  |  | not measured: 1 of 1 runs gave no value: at sf_wcs_cold, the command of bench model exited with 1: model bench: deck core: ngspice exited 1, see build/crossings/model/sf_wcs_cold/spec/model/sf_wcs_cold/core.log; see build/crossings/model/sf_wcs_cold/spec/model/sf_wcs_cold/command.log | model against the core extracted |
+| fs_tt | model | model_gm |  |  | not measured: 1 of 1 runs gave no value: at fs_tt, the command of bench model exited with 1: model bench: deck core: ngspice exited 1, see build/crossings/model/fs_tt/spec/model/fs_tt/core.log; see build/crossings/model/fs_tt/spec/model/fs_tt/command.log | model against the core extracted |
+| fs_bcs_hot | model | model_gm |  |  | not measured: 1 of 1 runs gave no value: at fs_bcs_hot, the command of bench model exited with 1: model bench: deck core: ngspice exited 1, see build/crossings/model/fs_bcs_hot/spec/model/fs_bcs_hot/core.log; see build/crossings/model/fs_bcs_hot/spec/model/fs_bcs_hot/command.log | model against the core extracted |
 
 Each run printed these figures:
 

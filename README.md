@@ -146,7 +146,7 @@ Other targets:
 | `make layout` | runs every script in `layout/` into `build/layout/CELL.gds` |
 | `make extracted` | extracts the drawn blocks with `signoff extract` and merges each schematic device's fingers (`tools/merge_fingers.py`) into `build/extracted/` |
 | `make layout_plots`, `make plots` | layout pictures and main curves in `doc/plots/` |
-| `make crossings` | every bench with a binding row at the six crossings, into `doc/crossings.md` (outside CI) |
+| `make crossings` | every bench with a binding row at the six crossings and the four skew corners, into `doc/crossings.md` (outside CI) |
 | `make eta_study` | the runs behind the explanation of eta in `doc/quad.md` (outside CI) |
 | `make rl_array` | writes `cells/tx_rl_array.spice` from `tools/gen_rl_array.py` |
 | `make logic`, `make flow` | the logic bench and reset test, and the stock OpenROAD flow of tx_control into `build/flow` |

@@ -38,7 +38,7 @@ The figures below are from `signoff sim signoff/txmod.toml startup --corner NAME
 
 The line settling times were read from the vectors of the same runs, from en crossing vdd/2 until the line stays within 5% of its swing from the power-down level. vbn and vbp settle in 60 to 106 ns and vcn in 56 to 153 ns. vcm is the slowest line, because the 1.1 uA of Xr_ns has to charge u, which carries Xr_cf and the input gate.
 
-vcm holds at the other supply and with the passives crossed. These runs add `--at vdd=1.14` or `--at vdd=1.26` to the command above, and the crossings use `signoff/side/crossings.toml`. vcm, the 20 uA out step and the supply current are from this version (the crossings from `make crossings`), the 20 uA in step from the version before.
+vbp - vcp stays between 0.219 and 0.300 V over the six crossings and the four skew corners of `make crossings`, inside the 0.2 to 0.32 V above. vcm holds at the other supply and with the passives crossed. These runs add `--at vdd=1.14` or `--at vdd=1.26` to the command above, and the crossings use `signoff/side/crossings.toml`. vcm, the 20 uA out step and the supply current are from this version (the crossings from `make crossings`), the 20 uA in step from the version before.
 
 | point | vcm, V | 20 uA out / in, mV | supply current, uA |
 |---|---|---|---|
